@@ -1,0 +1,22 @@
+* bandgap tc_wide bench: VREF from -55 C to 175 C, beyond the model range, 2 pF load
+Xdut vdd 0 vref bandgap
+Vdd vdd 0 {vdd}
+Cload vref 0 2p
+
+.control
+set num_threads=1
+dc temp -55 175 1
+meas dc vref_27_v find v(vref) at=27
+let vref_max = vecmax(v(vref))
+let vref_min = vecmin(v(vref))
+let tc = (vref_max - vref_min) / (vref_27_v * 230) * 1e6
+let vce_a = vecmax(v(xdut.a))
+let vce_b = vecmax(v(xdut.qb))
+let vce_c = vecmax(v(xdut.c))
+let vce = (vce_a + vce_b + abs(vce_a - vce_b)) / 2
+let vce = (vce + vce_c + abs(vce - vce_c)) / 2
+echo "tc_ppm = $&tc"
+echo "vce_max_v = $&vce"
+wrdata vref_t_wide.txt v(vref)
+.endc
+.end

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of the bandgap was reviewed before any design work, and a second review of the plan
+and the specification followed. This table keeps each finding with what we did about it and
+the test or sign-off run that covers it. A run named here is the ``signoff run
+signoff/bandgap.toml`` of ``make test`` unless the row says otherwise. "Not covered yet" means
+that no test or run exercises the fix today.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR1
+     - A single PMOS-input stage cannot drive PG, whose level follows VDD, so the loop never
+       closes at 3.3 V and line regulation is near 1000 mV/V.
+     - high
+     - Two-stage amplifier built: PMOS input pair with an NMOS mirror load, then NMOS N2
+       sinking the current of the diode-connected P0. Input A goes to the diode side and B to
+       the output side, which gives negative feedback because node B moves more than node A
+       for a change of leg current (R1 is in series with Q2). The tool does not derive the
+       sign yet.
+     - line bench at every corner (line_regulation row). The loop-gain bench and its
+       phase-margin row are not built yet, so stability is covered only by the startup bench's
+       transient.
+   * - DR2
+     - The flattest VREF of this kit is about 1.04 V, so 35 ppm/C is a 6 mV box, and a G set on
+       the typical curve misses at the crossing of hbt wcs with res bcs.
+     - high
+     - Not built yet. R2/R1 is 41/10 units, set by hand on the typical curve, and the tc_box
+       row still misses at the crossings. Sizing by the equations on the worst corner comes
+       with the equations.
+     - tc bench at the six locked corners and our own corner (tc_box row). The prediction
+       test is not built yet.
+   * - DR3
+     - At 60 dB of loop gain the line regulation is 2.9 mV/V and PSRR at 1 kHz is only 0.6 dB
+       above its row.
+     - high
+     - Not built yet: no cascodes and no loop-gain target. PG is referenced to VDD through
+       P0 and the capacitor from VDD to PG.
+     - line and psrr rows at every corner. The loop-gain figure is not covered yet.
+   * - DR4
+     - Start-up checks could not catch a removed start-up device, because the transient from
+       zero started by itself and the figures were compared with the run's own last value.
+     - medium
+     - The startup bench takes the ``.op`` VREF first, then a transient from all nodes at
+       zero with a 10 us ramp, then a DC sweep of VDD from 0 V, and compares each figure with
+       the ``.op`` VREF. The sweep is preceded by ``reset``: without it ngspice started the
+       0 V point from the transient's final state and, with ff devices, walked along a false
+       solution that ended 55 % to 140 % away from the operating point (Q2 at 0.05 V
+       carrying the whole leg current). The loop-broken equilibrium count and the planted
+       fault are not built yet.
+     - startup bench at every corner (startup_time, no_zero_state). Equilibrium study and
+       fault: not covered yet.
+   * - DR5
+     - The views step read report.json, which does not exist before sign-off on a clean clone.
+     - medium
+     - ``make`` builds netlist and layout only and reads no sign-off output. The LEF and symbol
+       are not built yet.
+     - ``make test`` on a clean clone in CI.
+   * - DR6
+     - Q2 runs below the model's validated VBE window, and its collector-substrate leakage
+       raises VREF at 125 C by more than the typical bow.
+     - medium
+     - Not built yet. The leakage shows in the tc bench as a rise of about 0.7 mV from 100 C
+       to 125 C at tt; the equations and the operating-point report come with the sizing.
+     - tc and tc_wide benches. The prediction test is not built yet.
+   * - DR7
+     - An npn13G2 in split bypass is a VBE multiplier across R2 whose VCE passes 1.2 V when
+       leg C overshoots at -40 C.
+     - medium
+     - Not built yet: there is no bypass branch.
+     - vce_startup row at every corner (it covers Q1 to Q3 today).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R2-1
+     - Start-up is never simulated with ff devices at -40 C, where an NMOS that senses node A
+       trips highest and lets go at the smallest leg current.
+     - high
+     - Kept as our own corner ``fast_cold`` (ff, bcs, 2.7 V, -40 C) in
+       ``signoff/bandgap.toml``, so every bench runs there. The crossing study, which must run
+       the startup, line and psrr benches at every remaining combination, is not built yet.
+     - startup bench at fast_cold (startup_time, no_zero_state).
+   * - R2-2
+     - Neither bypass device cancels the hot-end rise within the plan's VBE/p bound: the HBT
+       needs p near 0.57, and the hv nFET's threshold spread makes the two crossing boxes sum
+       to about 15 mV.
+     - high
+     - Not built yet. The rule for the bypass part: choose the device and p on the worst
+       corner with the measured I-V, and where an npn13G2 is used at p below 0.7, limit leg
+       C's start-up current so that I x R2 stays below 1.1 V at every corner, judged by the
+       vce_startup row.
+     - Not covered yet (pending row ``cabin:equations:bypass_threshold``).

@@ -1,0 +1,264 @@
+import dataclasses
+import json
+import math
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from geometry import Block, Kit, snap  # noqa: E402
+from parts import Mos, capacitor, hbt_array, mos, mos_row, resistor_bank, upright  # noqa: E402
+from route import Floorplan, row_of  # noqa: E402
+
+MOS_CELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+TRACK_ORDER = ["VDD", "VSS", "PG", "A", "B", "TAIL", "D1", "O1", "X", "VREF", "QB", "C"]
+LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "O1", "TAIL", "D1", "X"]
+
+# fingers: the kit's least width, and the widest that one tie strip on each side keeps within 20 um (LU.a)
+MIN_FINGER = 0.3
+MAX_FINGER = 34.0
+
+# gap between blocks of a row
+ROW_GAP = 3.0
+
+# width search
+WIDTH_STEPS = 30
+WIDTH_GROWTH = 1.05
+SQUARE = 1.25
+
+
+class DesignError(Exception):
+    pass
+
+
+def field(design, *path):
+    value = design
+    for key in path:
+        if not isinstance(value, dict) or key not in value:
+            raise DesignError(f"design: {'.'.join(path)}: missing")
+        value = value[key]
+    return value
+
+
+def count(design, *path):
+    value = field(design, *path)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DesignError(f"design: {'.'.join(path)}: must be a whole count of at least 1, not {value!r}")
+    return value
+
+
+def size(design, *path):
+    value = field(design, *path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise DesignError(f"design: {'.'.join(path)}: must be a positive number, not {value!r}")
+    return float(value)
+
+
+def read_design(path):
+    try:
+        with open(path) as handle:
+            design = json.load(handle)
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read the design: {error.strerror}")
+    except ValueError as error:
+        raise DesignError(f"{path}: not JSON: {error}")
+    if not isinstance(design, dict):
+        raise DesignError(f"{path}: not a JSON object")
+    return design
+
+
+def transistors(design, group, name, units, drain, gate, source):
+    model = field(design, *group, "device")
+    if model not in MOS_CELLS:
+        raise DesignError(f"design: {'.'.join(group)}.device: {model!r} is no HV MOS")
+    w, l = size(design, *group, "w_um"), size(design, *group, "l_um")
+    fingers = count(design, *group, "fingers") if "fingers" in field(design, *group) else 1
+    finger = w / fingers
+    where = f"design: {'.'.join(group)}"
+    if finger < MIN_FINGER - 1e-9:
+        raise DesignError(f"{where}: {finger:g} um per finger is below the kit's {MIN_FINGER} um")
+    if finger > MAX_FINGER and not upright(Mos("", "", w, l, "", "", "", fingers)):
+        raise DesignError(f"{where}: {finger:g} um fingers are too wide for the well ties, use more fingers")
+    return [Mos(f"{name}_{n}", MOS_CELLS[model], w, l, drain, gate, source, fingers) for n in range(units)]
+
+
+def devices(design):
+    """MOS groups in drawing order, PMOS first. A group is kept together where it fits one row."""
+    mirror = ("mirror",)
+    pmos = [
+        transistors(design, mirror, "P0", count(design, "mirror", "p0_units"), "PG", "PG", "VDD")
+        + transistors(design, mirror, "P1", count(design, "hbt", "K"), "A", "PG", "VDD")
+        + transistors(design, mirror, "P2", 1, "B", "PG", "VDD")
+        + transistors(design, mirror, "P3", 1, "VREF", "PG", "VDD")
+        + transistors(design, mirror, "P4", count(design, "mirror", "tail_units"), "TAIL", "PG", "VDD"),
+        transistors(design, ("pair",), "MA", count(design, "pair", "units"), "D1", "A", "TAIL")
+        + transistors(design, ("pair",), "MB", count(design, "pair", "units"), "O1", "B", "TAIL"),
+        transistors(design, ("startup", "pullup"), "S1", 1, "X", "VSS", "VDD"),
+    ]
+    nmos = [
+        transistors(design, ("load",), "NA", count(design, "load", "units"), "D1", "D1", "VSS")
+        + transistors(design, ("load",), "NB", count(design, "load", "units"), "O1", "D1", "VSS"),
+        transistors(design, ("second",), "N2", count(design, "second", "units"), "PG", "O1", "VSS"),
+        transistors(design, ("startup", "sense"), "S2", 1, "X", "A", "VSS"),
+        transistors(design, ("startup", "pulldown"), "S3", 1, "PG", "X", "VSS"),
+    ]
+    return pmos, nmos
+
+
+@dataclasses.dataclass
+class Item:
+    """One block of a row: a MOS group or part of one, or a passive."""
+    make: object  # toward -> Block
+    width: float
+    height: float
+
+
+def mos_items(kit, group, width):
+    """A MOS group as one row block, or cut into blocks no wider than width, in order."""
+    def item(devices):
+        box = mos_row(kit, devices, 1).bbox()
+        return Item(lambda toward: mos_row(kit, devices, toward), box.width(), box.height())
+
+    whole = item(group)
+    if whole.width <= width or len(group) == 1:
+        return [whole]
+    items, start = [], 0
+    while start < len(group):
+        end = start + 1
+        while end < len(group) and item(group[start:end + 1]).width <= width:
+            end += 1
+        items.append(item(group[start:end]))
+        start = end
+    return items
+
+
+def passive_item(block):
+    """A passive whose pins face up, turned over for a row whose channel is below."""
+    box = block.bbox()
+
+    def make(toward):
+        if toward > 0 or any(pin.toward < 0 for pin in block.pins):
+            return block
+        turned = Block(block.layout)
+        turned.add(block, pya.DTrans(pya.DTrans.M0))
+        return turned
+
+    return Item(make, box.width(), box.height())
+
+
+def pack(items, width):
+    """Tallest first, each into the first row with room (FFDH)."""
+    rows = []
+    for item in sorted(items, key=lambda item: -item.height):
+        for row in rows:
+            if sum(other.width + ROW_GAP for other in row) + item.width <= width:
+                row.append(item)
+                break
+        else:
+            rows.append([item])
+    return rows
+
+
+def passives(kit, design):
+    # chains end at the bottom, next to the HBT array
+    chains = []
+    for units, first, last in ((count(design, "resistor", "r1_units"), "B", "QB"),
+                               (count(design, "resistor", "r2_units"), "VREF", "C")):
+        chains.append((units, first, last, "bottom" if units % 2 == 0 else "top"))
+    blocks = [resistor_bank(kit, chains, size(design, "resistor", "w_um"), size(design, "resistor", "l_um"))]
+    for key, top_net in (("miller", "O1"), ("supply", "VDD")):
+        if field(design, "compensation", key, "device") != "cap_cmim":
+            raise DesignError(f"design: compensation.{key}.device: only cap_cmim is drawn")
+        blocks.append(capacitor(kit, size(design, "compensation", key, "w_um"),
+                                size(design, "compensation", key, "l_um"), top_net, "PG"))
+    return blocks
+
+
+def floorplan(kit, design, width):
+    m1, n, m3, k = (count(design, "hbt", key) for key in ("M1", "N", "M3", "K"))
+    if field(design, "hbt", "device") != "npn13G2":
+        raise DesignError("design: hbt.device: only npn13G2 is drawn")
+    if field(design, "resistor", "device") != "rppd":
+        raise DesignError("design: resistor.device: only rppd is drawn")
+
+    items = [passive_item(block) for block in passives(kit, design)]
+    pmos, nmos = devices(design)
+    for group in pmos + nmos:
+        items += mos_items(kit, group, width)
+
+    # rows face down, up, down from the top, so each pair shares one channel
+    rows = []
+    for index, row in enumerate(pack(items, width)):
+        toward = -1 if index % 2 == 0 else 1
+        rows.append(row_of(kit, [item.make(toward) for item in row], gap=ROW_GAP,
+                           align="bottom" if toward < 0 else "top"))
+
+    # HBT array near square, widened up to the rows above
+    order = ["A"] * m1 + ["QB"] * (n * m1) + ["C"] * m3
+    total = len(order)
+    widest = max(row.bbox().width() for row in rows)
+    columns = max(1, math.ceil(math.sqrt(total * 7.0 / 6.6)))
+    array = hbt_array(kit, order, columns)
+    while columns < total:
+        wider = hbt_array(kit, order, columns + 1)
+        if wider.bbox().width() > widest:
+            break
+        columns, array = columns + 1, wider
+    rows.append(row_of(kit, [array]))
+    return Floorplan(kit, rows, TRACK_ORDER)
+
+
+def narrowest(kit, design):
+    """Smallest row width that holds every single device and the passives."""
+    pmos, nmos = devices(design)
+    widths = [mos_row(kit, [device], 1).bbox().width() for group in pmos + nmos for device in group]
+    widths += [block.bbox().width() for block in passives(kit, design)]
+    return max(widths)
+
+
+def build(kit, design, width, name):
+    top = kit.layout.create_cell(name)
+    floorplan(kit, design, width).build(top, LABELS)
+    return top
+
+
+def main():
+    design_path, out_path = globals().get("design"), globals().get("out")
+    if not design_path or not out_path:
+        raise DesignError("run with -rd design=FILE -rd out=FILE")
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    kit = Kit(layout)
+    design = read_design(design_path)
+
+    # row width: the smallest block that stays near square
+    low = narrowest(kit, design)
+    best = None
+    for step in range(WIDTH_STEPS):
+        width = snap(low * WIDTH_GROWTH ** step)
+        trial = build(kit, design, width, "trial")
+        box = trial.dbbox()
+        layout.delete_cell(trial.cell_index())
+        aspect = max(box.width() / box.height(), box.height() / box.width())
+        score = box.width() * box.height() * (1.0 + max(0.0, aspect - SQUARE))
+        print(f"width {width:.1f}: {box.width():.1f} x {box.height():.1f} um, score {score:.0f}")
+        if best is None or score < best[0]:
+            best = (score, width)
+    top = build(kit, design, best[1], "bandgap")
+
+    folder = os.path.dirname(os.path.abspath(out_path))
+    os.makedirs(folder, exist_ok=True)
+    temporary = out_path + ".tmp.gds"
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    layout.write(temporary, options)
+    os.replace(temporary, out_path)
+    box = top.dbbox()
+    print(f"bandgap: {box.width():.2f} x {box.height():.2f} um, written to {out_path}")
+
+
+main()

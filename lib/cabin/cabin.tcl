@@ -1,0 +1,73 @@
+# Sizing tool for the HBT bandgap reference on IHP SG13G2
+
+package require Tcl 8.6
+
+namespace eval cabin {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# Decimal numbers only, because Tcl would read 010 as octal and 0x10 as hex.
+# Returns the value, or an empty string for text that is not a finite number.
+proc cabin::number {text} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
+        return ""
+    }
+    scan $text %lg value
+    if {!(abs($value) < Inf)} {
+        return ""
+    }
+    if {[regexp {^[-+]?\d{1,15}$} $text]} {
+        return [expr {wide($value)}]
+    }
+    return $value
+}
+
+proc cabin::usage {} {
+    return "usage: cabin spec FILE | cabin netlist ... | cabin layout ..."
+}
+
+proc cabin::dispatch {argv} {
+    set argv [lassign $argv command]
+    switch -- $command {
+        spec {
+            if {[llength $argv] != 1} {
+                error [usage]
+            }
+            puts [spec::json [spec::read [lindex $argv 0]]]
+        }
+        netlist - layout {
+            if {[info commands ::cabin::${command}::main] eq ""} {
+                error "$command: not built"
+            }
+            ${command}::main $argv
+        }
+        default {
+            error [usage]
+        }
+    }
+}
+
+# Exit status: 0 done, 1 failed, 2 spec refused
+proc cabin::main {argv} {
+    try {
+        dispatch $argv
+    } trap {CABIN SPEC} {message} {
+        puts stderr $message
+        return 2
+    } on error {message} {
+        puts stderr $message
+        return 1
+    }
+    return 0
+}
+
+apply {{dir} {
+    foreach f {spec ngspice netlist layout} {
+        set path [file join $dir $f.tcl]
+        if {[file exists $path]} {
+            uplevel #0 [list source $path]
+        }
+    }
+}} [file dirname [file normalize [info script]]]
+
+package provide cabin 0.1

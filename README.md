@@ -1,0 +1,60 @@
+# cabin-ref
+
+cabin-ref designs `bandgap`, a first-order SiGe HBT bandgap reference on IHP SG13G2 with
+bypass compensation, and `cabin`, the Tcl tool that turns the specification in
+`spec/bandgap.yaml` into a sized, simulated and laid-out block.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 2.7 V to 3.6 V, 3.3 V nominal |
+| VSS | ground | substrate and ground |
+| VREF | output | about 1.04 V, for high-impedance loads (benches load it with 2 pF) |
+
+The core mirrors one PMOS gate line (PG) into three legs. Leg A feeds K unit currents into Q1
+(M1 diode-connected npn13G2), leg B feeds one unit through the PTAT resistor R1 into Q2
+(N x M1 instances), and leg C feeds one unit through R2 into Q3 (M3 instances), so that
+VREF = VBE3 + I R2. A two-stage error amplifier (PMOS input pair with an NMOS mirror load,
+then an NMOS common-source stage that sinks the current of the diode-connected P0) forces
+V(A) = V(B). A start-up circuit pulls PG down while node A is low. Every HBT is a single-emitter
+instance, repeated rather than multiplied, because the kit's mismatch model gives each instance
+one area factor. The design notes and the review table are in `doc/`.
+
+The block is still at its starting sizes (`spec/bandgap.start.json`). The bypass branch, the
+sizing by the equations and the amplifier sizing come next, and `signoff/pending` lists what
+is still open.
+
+## Set-up
+
+    make          # netlist and layout from spec/bandgap.yaml and the design
+    make test     # the above, then signoff run signoff/bandgap.toml and the unit tests
+
+`make test` ends with the unit tests' line "N passed, N failed". `.ci/run` installs or checks
+every tool and runs `make test` with an empty HOME.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 with tcllib (yaml, json, tcltest) | the `cabin` tool and its tests |
+| ngspice 45 | every simulation, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck |
+| KLayout 0.30 with the kit's SG13_dev PCells | the layout (`klayout -zz -r layout/bandgap.py`) |
+| IHP SG13G2 0.3.0 under `PDK_ROOT` | models, PCells and rule decks |
+| `signoff` | the sign-off: DRC, LVS, extraction and the specification rows over corners and mismatch |
+| python3 with numpy | independent checks in `scripts/` |
+
+`signoff` is a required tool of the machine, not part of this repository. Only its last line
+SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list
+`signoff/pending`, which CI prints at the end.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `bin/cabin`, `lib/cabin/` | the tool (`cabin spec`, `cabin netlist`, `cabin layout`) |
+| `spec/` | the specification and the starting design |
+| `cells/` | generated SPICE schematic (committed; the first line says so) |
+| `layout/` | KLayout Python glue |
+| `benches/` | ngspice decks that signoff runs |
+| `signoff/` | configuration, the locked copy of the limits, the pending list |
+| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/`, `faults/` |
+| `doc/` | design review table |
