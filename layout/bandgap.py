@@ -9,7 +9,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from geometry import Block, Kit, snap  # noqa: E402
-from parts import Mos, capacitor, hbt_array, mos, mos_row, resistor_bank, upright  # noqa: E402
+from parts import Mos, capacitor, hbt_array, mos_row, resistor_bank, upright  # noqa: E402
 from route import Floorplan, row_of  # noqa: E402
 
 MOS_CELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -75,13 +75,13 @@ def transistors(design, group, name, units, drain, gate, source):
         raise DesignError(f"design: {'.'.join(group)}.device: {model!r} is no HV MOS")
     w, l = size(design, *group, "w_um"), size(design, *group, "l_um")
     fingers = count(design, *group, "fingers") if "fingers" in field(design, *group) else 1
-    finger = w / fingers
-    where = f"design: {'.'.join(group)}"
+    drawn = [Mos(f"{name}_{n}", MOS_CELLS[model], w, l, drain, gate, source, fingers) for n in range(units)]
+    finger, where = w / fingers, ".".join(group)
     if finger < MIN_FINGER - 1e-9:
-        raise DesignError(f"{where}: {finger:g} um per finger is below the kit's {MIN_FINGER} um")
-    if finger > MAX_FINGER and not upright(Mos("", "", w, l, "", "", "", fingers)):
-        raise DesignError(f"{where}: {finger:g} um fingers are too wide for the well ties, use more fingers")
-    return [Mos(f"{name}_{n}", MOS_CELLS[model], w, l, drain, gate, source, fingers) for n in range(units)]
+        raise DesignError(f"design: {where}: {finger:g} um per finger is below the kit's {MIN_FINGER} um")
+    if finger > MAX_FINGER and not upright(drawn[0]):
+        raise DesignError(f"design: {where}: {finger:g} um fingers are too wide for the well ties, use more fingers")
+    return drawn
 
 
 def devices(design):
@@ -115,11 +115,22 @@ class Item:
     height: float
 
 
+# blocks shared by every trial width
+BLOCKS = {}
+
+
+def cached(make, kit, *args):
+    key = (make.__name__, repr(args))
+    if key not in BLOCKS:
+        BLOCKS[key] = make(kit, *args)
+    return BLOCKS[key]
+
+
 def mos_items(kit, group, width):
     """A MOS group as one row block, or cut into blocks no wider than width, in order."""
     def item(devices):
-        box = mos_row(kit, devices, 1).bbox()
-        return Item(lambda toward: mos_row(kit, devices, toward), box.width(), box.height())
+        box = cached(mos_row, kit, devices, 1).bbox()
+        return Item(lambda toward: cached(mos_row, kit, devices, toward), box.width(), box.height())
 
     whole = item(group)
     if whole.width <= width or len(group) == 1:
@@ -162,7 +173,7 @@ def pack(items, width):
 
 
 def passives(kit, design):
-    # chains end at the bottom, next to the HBT array
+    # chains end on the bottom heads
     chains = []
     for units, first, last in ((count(design, "resistor", "r1_units"), "B", "QB"),
                                (count(design, "resistor", "r2_units"), "VREF", "C")):
@@ -200,9 +211,9 @@ def floorplan(kit, design, width):
     total = len(order)
     widest = max(row.bbox().width() for row in rows)
     columns = max(1, math.ceil(math.sqrt(total * 7.0 / 6.6)))
-    array = hbt_array(kit, order, columns)
+    array = cached(hbt_array, kit, order, columns)
     while columns < total:
-        wider = hbt_array(kit, order, columns + 1)
+        wider = cached(hbt_array, kit, order, columns + 1)
         if wider.bbox().width() > widest:
             break
         columns, array = columns + 1, wider
@@ -213,7 +224,7 @@ def floorplan(kit, design, width):
 def narrowest(kit, design):
     """Smallest row width that holds every single device and the passives."""
     pmos, nmos = devices(design)
-    widths = [mos_row(kit, [device], 1).bbox().width() for group in pmos + nmos for device in group]
+    widths = [cached(mos_row, kit, [device], 1).bbox().width() for group in pmos + nmos for device in group]
     widths += [block.bbox().width() for block in passives(kit, design)]
     return max(widths)
 
@@ -244,7 +255,6 @@ def main():
         layout.delete_cell(trial.cell_index())
         aspect = max(box.width() / box.height(), box.height() / box.width())
         score = box.width() * box.height() * (1.0 + max(0.0, aspect - SQUARE))
-        print(f"width {width:.1f}: {box.width():.1f} x {box.height():.1f} um, score {score:.0f}")
         if best is None or score < best[0]:
             best = (score, width)
     top = build(kit, design, best[1], "bandgap")

@@ -19,14 +19,15 @@ NPN_STRAP = (0.6, 0.975)
 NPN_TOP = 3.78
 NPN_BOTTOM = -3.33
 
-# source comb, below the fingers
+# source comb depth below the fingers
 COMB = 0.6
 
 TAP_GAP = 0.4
 PTAP = 0.78
 NTAP = 1.0
 
-# device height beyond which a second tie strip is drawn, and twice that, tap columns (LU.a and LU.b allow 20 um)
+# A row taller than TALL gets a second tie strip, and one taller than twice that also gets
+# tap columns, since LU.a and LU.b allow 20 um to the nearest tie.
 TALL = 15.0
 COLUMN_EVERY = 20.0
 

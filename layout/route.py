@@ -5,7 +5,7 @@ from geometry import PAD, WIRE, Block, label, snap
 TRACK = 0.4
 TRACK_PITCH = 0.8
 CHANNEL_MARGIN = 1.0
-SPINE_PITCH = 1.0
+SPINE_PITCH = 0.8
 CLEARANCE = PAD / 2 + WIRE / 2 + 0.25
 
 
@@ -28,6 +28,7 @@ class Floorplan:
 
     Pins drop into the channel on Metal2 from the row above and on Metal4 from the row below,
     so the two sides never meet. A net in several channels gets a Metal4 spine on the left.
+    A channel above the top row or below the bottom one is drawn only where pins face it.
     """
 
     def __init__(self, kit, rows, order):
@@ -72,7 +73,7 @@ class Floorplan:
                 y += heights[channel - 1]
 
         left = min(row.bbox().left for row in rows)
-        spine_x = {net: snap(left - 2.0 - SPINE_PITCH * k) for k, net in enumerate(spines)}
+        spine_x = {net: snap(left - 1.0 - SPINE_PITCH * k) for k, net in enumerate(spines)}
 
         drawn = Block(self.kit.layout)
         for index, row in enumerate(rows):

@@ -1,0 +1,86 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require cabin
+cd $root
+configure -tmpdir [file join $root build tests]
+
+# Runs a bench deck on a stand-in cell, as signoff would with its own cells
+proc bench {name standin args} {
+    set fd [open benches/$name.sp]
+    set lines [split [read $fd] \n]
+    close $fd
+    set deck [lindex $lines 0]\n
+    append deck ".include [file normalize $standin]\n"
+    append deck ".param vdd=3.3\n"
+    foreach {param value} $args {
+        append deck ".param $param=$value\n"
+    }
+    append deck [join [lrange $lines 1 end] \n]
+    cabin::ngspice::run bench_$name $deck
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test bench-tc {box TC of a straight 100 uV/K line on 1 V is 100 ppm/C} -body {
+    set figures [bench tc tests/cases/standin_bandgap.spice]
+    lassign [cabin::ngspice::figures $figures {tc_ppm idd_max_ua vce_max_v}] tc idd vce
+    list [near $tc 100 0.1] [near $idd 20 0.01] $vce
+} -result {1 1 0.7}
+
+test bench-tc-wide {wide sweep divides by 230 K} -body {
+    set figures [bench tc_wide tests/cases/standin_bandgap.spice]
+    near [lindex [cabin::ngspice::figures $figures tc_ppm] 0] 100 0.1
+} -result 1
+
+test bench-line {10 mV/V of supply gain reads as 10 mV/V} -body {
+    set figures [bench line tests/cases/standin_bandgap.spice]
+    lassign [cabin::ngspice::figures $figures {line_mv_per_v idd_max_ua}] line idd
+    list [near $line 10 0.01] [near $idd 20 0.01]
+} -result {1 1}
+
+test bench-psrr {a supply gain of 0.01 is 40 dB of rejection} -body {
+    set figures [bench psrr tests/cases/standin_bandgap.spice]
+    near [lindex [cabin::ngspice::figures $figures psrr_1k_db] 0] 40 0.01
+} -result 1
+
+test bench-mc {VREF in mV at 27 C} -body {
+    set figures [bench mc tests/cases/standin_bandgap.spice]
+    near [lindex [cabin::ngspice::figures $figures vref_mv] 0] 1000 0.01
+} -result 1
+
+test bench-startup {settling ends when the ramp passes 99 %, at 9.9 us} -body {
+    set figures [bench startup tests/cases/standin_ramp.spice]
+    lassign [cabin::ngspice::figures $figures {t_settle_us zero_state_error_pct vce_max_v}] \
+        settle zero vce
+    list [near $settle 9.9 0.05] [near $zero 0 1e-6] $vce
+} -result {1 1 0.7}
+
+# VCE maximum picks the largest collector node in every order
+foreach {order va vqb vc} {
+    a-largest 0.9 0.5 0.6
+    qb-largest 0.5 0.9 0.6
+    c-largest 0.6 0.5 0.9
+    c-smallest 0.9 0.6 0.5
+} {
+    test bench-vce-$order "vce_max_v with $order" -body {
+        set figures [bench psrr tests/cases/standin_bandgap.spice va $va vqb $vqb vc $vc]
+        lindex [cabin::ngspice::figures $figures vce_max_v] 0
+    } -result 0.9
+}
+
+test bench-missing-node {a stand-in without the probed nodes fails} -body {
+    set bare [makeFile ".subckt bandgap VDD VSS VREF\nR1 VREF VSS 1k\nR2 VDD VREF 2k\n.ends bandgap" standin_bare.spice]
+    try {
+        bench mc $bare
+    } trap {CABIN NGSPICE} {} {
+        return failed
+    }
+    return passed
+} -result failed
+
+cleanupTests

@@ -7,4 +7,18 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bandga
     -rd design=spec/bandgap.start.json -rd out=build/gds/bandgap.gds
 ```
 
-The block has three rows. The PMOS devices sit at the top in one NWell under an ntap strip, the rppd chains, the NMOS devices and the two cmim form the middle row, and the npn13G2 array with a ptap column every four units fills the bottom. Each channel between two rows holds one Metal3 track per net, and Metal4 spines on the left join the nets that use both channels.
+## Floorplan
+
+The npn13G2 array fills the bottom of the block, with a ptap column every four units. Everything else is packed into rows above it. Each MOS group is one block (the PG mirror, the input pair, the load pair, the second stage and each start-up device), and so are the rppd bank and each cmim. The blocks go in tallest first, each into the first row with room. A group wider than a row is cut into pieces that follow each other in order.
+
+Rows face down and up in turn, so two rows share one channel of Metal3 tracks, one track per net. A cmim in a row that faces down is turned over. Metal4 spines on the left join the nets that use several channels, and every probed net is labelled on one of its tracks.
+
+The row width is found by trial. We build the block for widths from the widest single block upwards in 5% steps and keep the smallest area, where an aspect ratio above 1.25 counts as extra area. The HBT array is then widened up to the widest row.
+
+## Devices
+
+A MOS is drawn with `ng` set to the group's `fingers` field, or 1 where the field is absent. As in the sg13_hv models, `w_um` is the total width over all fingers. The gates of a multi-finger device are joined by a poly bar along their heads, the sources by a Metal1 comb on the far side and the drains by a Metal2 bar across the fingers. A single-finger device at least 1.5 um wide, with a gate at least twice as long as it is wide, stands on end, so a mirror of long devices stays narrow.
+
+## Well ties
+
+Every MOS block has a tie strip on the side away from its channel (ntap1 inside the NWell for PMOS, ptap1 for NMOS). A block taller than 15 um gets a second strip on the channel side, and one taller than 30 um also gets tap columns between its devices, no more than 20 um apart. This keeps every active within the 20 um of LU.a and LU.b. A flat finger wider than 34 um is refused, because strips on both sides no longer reach its middle.
