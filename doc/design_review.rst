@@ -70,8 +70,9 @@ Findings of the first review
      - Q2 runs below the model's validated VBE window, and its collector-substrate leakage
        raises VREF at 125 C by more than the typical bow.
      - medium
-     - Not built yet. The leakage shows in the tc bench as a rise of about 0.7 mV from 100 C
-       to 125 C at tt; the equations and the operating-point report come with the sizing.
+     - Not built yet. The leakage shows in the tc bench as a rise of 0.6 mV from 100 C to
+       125 C at tt on the extracted block (``make test`` sign-off run of the v0 design). The
+       equations and the operating-point report come with the sizing.
      - tc and tc_wide benches. The prediction test is not built yet.
    * - DR7
      - An npn13G2 in split bypass is a VBE multiplier across R2 whose VCE passes 1.2 V when

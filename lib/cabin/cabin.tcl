@@ -22,6 +22,20 @@ proc cabin::number {text} {
     return $value
 }
 
+# Options of a command as a dict over its defaults; an unknown or unpaired option is an error
+proc cabin::options {command argv defaults} {
+    if {[llength $argv] % 2} {
+        error "$command: options come in pairs: $argv" {} {CABIN USAGE}
+    }
+    foreach {option value} $argv {
+        if {![dict exists $defaults $option]} {
+            error "$command: unknown option $option" {} {CABIN USAGE}
+        }
+        dict set defaults $option $value
+    }
+    return $defaults
+}
+
 proc cabin::usage {} {
     return "usage: cabin spec FILE | cabin netlist ... | cabin layout ..."
 }

@@ -23,14 +23,8 @@ proc cabin::layout::write {design_path gds_path} {
 }
 
 proc cabin::layout::main {argv} {
-    set design [file join $::cabin::root spec bandgap.start.json]
-    set out [file join $::cabin::root build gds bandgap.gds]
-    foreach {option value} $argv {
-        switch -- $option {
-            -design {set design $value}
-            -out {set out $value}
-            default {error "layout: unknown option $option" {} {CABIN USAGE}}
-        }
-    }
-    puts [write $design $out]
+    set options [cabin::options layout $argv [dict create \
+        -design [file join $::cabin::root spec bandgap.start.json] \
+        -out [file join $::cabin::root build gds bandgap.gds]]]
+    puts [write [dict get $options -design] [dict get $options -out]]
 }

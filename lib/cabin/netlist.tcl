@@ -140,14 +140,8 @@ proc cabin::netlist::write {design_path out_dir} {
 }
 
 proc cabin::netlist::main {argv} {
-    set design [file join $::cabin::root spec bandgap.start.json]
-    set out [file join $::cabin::root cells]
-    foreach {option value} $argv {
-        switch -- $option {
-            -design {set design $value}
-            -out {set out $value}
-            default {error "netlist: unknown option $option" {} {CABIN USAGE}}
-        }
-    }
-    puts [write $design $out]
+    set options [cabin::options netlist $argv [dict create \
+        -design [file join $::cabin::root spec bandgap.start.json] \
+        -out [file join $::cabin::root cells]]]
+    puts [write [dict get $options -design] [dict get $options -out]]
 }
