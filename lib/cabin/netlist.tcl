@@ -12,9 +12,6 @@ proc cabin::netlist::mos {lines name count d g s b size} {
     set w [um [dict get $size w_um]]
     set l [um [dict get $size l_um]]
     set fingers [expr {[dict exists $size fingers] ? [dict get $size fingers] : 1}]
-    if {![string is integer -strict $fingers] || $fingers < 1} {
-        error "design: $name fingers: must be a whole count of at least 1, not '$fingers'" {} {CABIN DESIGN}
-    }
     for {set i 0} {$i < $count} {incr i} {
         lappend out "X${name}_$i $d $g $s $b $device w=$w l=$l ng=$fingers"
     }
@@ -49,12 +46,17 @@ proc cabin::netlist::cap {lines name plus minus size} {
 }
 
 proc cabin::netlist::check {design} {
-    foreach path {
+    set required {
         {hbt N} {hbt K} {hbt M1} {hbt M3} {resistor r1_units} {resistor r2_units}
         {mirror p0_units} {mirror tail_units} {pair units} {load units} {second units}
         {mirror fingers} {pair fingers} {load fingers} {second fingers}
-    } {
+    }
+    set optional {{startup pullup fingers} {startup sense fingers} {startup pulldown fingers}}
+    foreach path [concat $required $optional] {
         if {![dict exists $design {*}$path]} {
+            if {$path in $optional} {
+                continue
+            }
             error "design: [join $path .]: missing" {} {CABIN DESIGN}
         }
         set value [dict get $design {*}$path]
