@@ -37,7 +37,8 @@ proc cabin::options {command argv defaults} {
 }
 
 proc cabin::usage {} {
-    return "usage: cabin spec FILE | cabin netlist ... | cabin layout ..."
+    return "usage: cabin spec FILE | cabin characterise ... | cabin fit ... | cabin predict ...\
+        | cabin proof ... | cabin netlist ... | cabin layout ..."
 }
 
 proc cabin::dispatch {argv} {
@@ -49,7 +50,7 @@ proc cabin::dispatch {argv} {
             }
             puts [spec::json [spec::read [lindex $argv 0]]]
         }
-        netlist - layout {
+        characterise - fit - predict - proof - netlist - layout {
             if {[info commands ::cabin::${command}::main] eq ""} {
                 error "$command: not built"
             }
@@ -76,7 +77,7 @@ proc cabin::main {argv} {
 }
 
 apply {{dir} {
-    foreach f {spec ngspice netlist layout} {
+    foreach f {spec ngspice corners characterise fit predict proof netlist layout} {
         set path [file join $dir $f.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

@@ -23,6 +23,14 @@ proc cabin::ngspice::fail {message} {
     throw {CABIN NGSPICE} $message
 }
 
+# Folder of a named run under ROOT
+proc cabin::ngspice::folder {name {root ""}} {
+    if {$root eq ""} {
+        set root $::cabin::root
+    }
+    return [file join $root build run $name]
+}
+
 proc cabin::ngspice::run {name deck args} {
     return [dict get [run_many [list [list $name $deck]] {*}$args] $name]
 }
@@ -70,7 +78,7 @@ proc cabin::ngspice::run_many {jobs args} {
     set folders {}
     foreach job $jobs {
         lassign $job name deck
-        set folder [file join $root build run $name]
+        set folder [folder $name $root]
         file delete -force $folder
         file mkdir $folder
         file copy $spiceinit $folder
