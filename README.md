@@ -19,28 +19,40 @@ V(A) = V(B). A start-up circuit pulls PG down while node A is low. Every HBT is 
 instance, repeated rather than multiplied, because the kit's mismatch model gives each instance
 one area factor. The design notes and the review table are in `doc/`.
 
-The block is still at its starting sizes (`spec/bandgap.start.json`). The bypass branch, the
-sizing by the equations and the amplifier sizing come next, and `signoff/pending` lists what
-is still open.
+The block is still at its starting sizes (`spec/bandgap.start.json`). The tool already
+characterises the kit's devices with its own ngspice sweeps and predicts VREF(T) of a design at
+any corner from those fits (`doc/equations.md`). The sizing by that prediction, the bypass
+branch and the amplifier sizing come next, and `signoff/pending` lists what is still open.
+
+| Command | Reads | Writes |
+|---|---|---|
+| `cabin characterise` | spec | `build/char/`: sweep tables (CSV) and `fits.json`, with each fit's residual printed |
+| `cabin fit` | `build/char/` tables | `build/char/fits.json` again, without new sweeps |
+| `cabin predict -design D -corner C` | design, `build/char/`, corners of `signoff/bandgap.toml` | `build/predict/C.json`: VREF(T), box TC and the model-window flags |
+| `cabin proof` | design, `cells/bandgap.spice`, `build/char/` | prediction against ngspice on the schematic, and self-heating |
+| `cabin netlist` | design | `cells/bandgap.spice` |
+| `cabin layout` | design | `build/gds/bandgap.gds` |
 
 ## Set-up
 
-    make          # netlist and layout from spec/bandgap.yaml and the design
-    make test     # the above, then signoff run signoff/bandgap.toml and the unit tests
+    make          # characterisation, netlist and layout from spec/bandgap.yaml and the design
+    make proof    # the prediction against ngspice on the schematic
+    make test     # make, then signoff run signoff/bandgap.toml, the box TC recomputed
+                  # from the tc bench's table at tt, and the unit tests
 
-`make test` ends with the unit tests' line "N passed, N failed". `.ci/run` installs or checks
-every tool and runs `make test` with an empty HOME.
+`make test` ends with the unit tests' line "N passed, N failed" (pytest runs just before
+them). `.ci/run` installs or checks every tool and runs `make test` with an empty HOME.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| tclsh 8.6 with tcllib (yaml, json, tcltest) | the `cabin` tool and its tests |
+| tclsh 8.6 with tcllib (yaml, json, tcltest, math::linearalgebra) | the `cabin` tool and its tests |
 | ngspice 45 | every simulation, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck |
 | KLayout 0.30 with the kit's SG13_dev PCells | the layout (`klayout -zz -r layout/bandgap.py`) |
 | IHP SG13G2 0.3.0 under `PDK_ROOT` | models, PCells and rule decks |
 | `signoff` | the sign-off: DRC, LVS, extraction and the specification rows over corners and mismatch |
-| python3 with numpy | independent checks in `scripts/` |
+| python3 with numpy and pytest | independent checks in `scripts/` and their tests |
 
 `signoff` is a required tool of the machine, not part of this repository. Only its last line
 SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list
@@ -50,11 +62,12 @@ SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on
 
 | Path | Contents |
 |---|---|
-| `bin/cabin`, `lib/cabin/` | the tool (`cabin spec`, `cabin netlist`, `cabin layout`) |
+| `bin/cabin`, `lib/cabin/` | the tool |
 | `spec/` | the specification and the starting design |
 | `cells/` | generated SPICE schematic (committed; the first line says so) |
 | `layout/` | KLayout Python glue |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | configuration, the locked copy of the limits, the pending list |
-| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/`, `faults/` |
-| `doc/` | design review table |
+| `scripts/` | `box_tc.py`, the box TC recomputed from a tc bench table with numpy |
+| `tests/` | tcltest suites, pytest cases, `cases/` (own inputs), `fixtures/`, `faults/` |
+| `doc/` | the equations and the characterisation, design review table |

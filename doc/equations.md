@@ -1,0 +1,119 @@
+# Equations and characterisation
+
+The sizing tool does not take device constants from the kit's model cards. It sweeps the kit's
+devices itself (`bin/cabin characterise`), fits the bandgap equations of "Silicon-Germanium
+Devices and Circuits for High Temperature Applications" (section 4.2, eq. (7) and (8)) to the
+sweeps, and predicts VREF(T) of a design at any corner from those fits (`bin/cabin predict`).
+The next step sizes N, K, M1 to M3, R1, R2 and the bypass branch by minimising that prediction
+over the corners. The figures on this page are from the `make test` run of the commit that
+added it, on 8 cores, unless a row names another run.
+
+## Sweeps
+
+Every sweep is an ngspice run of its own under `build/run/`, with the kit's `.spiceinit`,
+PDK=ihp-sg13g2, one thread and fixed seeds. The tables go to `build/char/` as CSV.
+
+| Table | Devices and corners | Sweep |
+|---|---|---|
+| `hbt_<corner>.csv` | one diode-connected npn13G2 (Nx = 1) for each of 14 currents, 1.25 nA to 10.24 uA in steps of two, at hbt typ, bcs and wcs | `.dc temp -40 125 1`: VBE, IC, IB, substrate current, thermal node |
+| `resistor_<corner>.csv` | rppd and rhigh units of 0.5 um by 20 um and 1 um by 15.5 um, at res typ, bcs and wcs | `.dc temp -40 125 1`, 0.1 V across each |
+| `matching.csv` | one npn13G2 at 100 nA and one rppd unit of each size, mismatch sections on | `.op` at 27 C for each of seeds 1 to 300 |
+| `bypass_npn_<corner>.csv` | npn13G2 as a split bypass, at hbt typ, bcs and wcs | VBE 0.1 V to 0.65 V, VCE 0.2 V to 1.2 V, every 5 C |
+| `bypass_nmos_<corner>.csv` | sg13_hv_nmos of 10/1 um as a split bypass, at mos tt, ss, ff, sf and fs | VGS 0 V to 0.8 V, VDS 0.2 V to 1.2 V, VSB 0.3 V to 0.8 V, every 5 C |
+
+The current grid reaches below 5 nA because Q2 of the starting design runs at 4.9 nA an
+instance at -40 C. A trial prediction on a grid from 5 nA, which held VBE at the lowest sweep
+below it, put 1.35 mV of error on the cold end. The prediction now refuses any current outside
+the sweeps.
+
+The VBE sweep of the bypass HBT has temperature as its inner sweep. With VBE inner, ngspice
+lost convergence at VCE of 1 V and above on the step from the top of one VBE sweep to the
+bottom of the next.
+
+## Fits
+
+Eq. (7) is fitted at each current and hbt corner by linear least squares in VG(Tr), eta and
+VBE(Tr), with VG taken as constant and Tr = 27 C. The measured IC(T) of the sweep enters the
+last term, so the substrate leakage and base current of the sweep do not bend the fit. Eq. (7)
+in this form does not follow the kit's model exactly: the fitted VG(Tr) of 0.97 V to 0.985 V
+and eta of 3.9 to 4.9 are effective values of the equation, not the model's EA of 1.056 V and
+XIS of 2.3.
+
+| hbt | current | VG(Tr) (V) | eta | VBE(Tr) (V) | residual rms / max (uV) |
+|---|---|---|---|---|---|
+| typ | 1.25 nA | 0.9706 | 4.890 | 0.4884 | 45.3 / 143.7 |
+| typ | 5 nA | 0.9731 | 4.720 | 0.5251 | 37.9 / 101.9 |
+| typ | 320 nA | 0.9793 | 4.264 | 0.6352 | 30.4 / 80.0 |
+| typ | 10.24 uA | 0.9847 | 3.883 | 0.7272 | 25.5 / 67.1 |
+| bcs | 5 nA | 0.9728 | 4.744 | 0.5190 | 38.2 / 102.3 |
+| wcs | 5 nA | 0.9735 | 4.688 | 0.5330 | 37.6 / 101.3 |
+
+Eq. (8) is fitted with one emission coefficient n for each pair of sweeps at the ratio N K = 64
+of the starting design, over the whole temperature range. A single n leaves about 0.9 mV rms
+(1.7 mV at worst) of 109 mV to 143 mV, because the effective n of these sweeps changes with
+temperature. The prediction therefore does not use a single n. Between two sweeps it takes
+VBE linear in ln(IC) at each temperature, which is eq. (8) with the local n of the two curves.
+
+| hbt | pair | n | residual rms / max (mV) |
+|---|---|---|---|
+| typ | 5 nA to 320 nA | 1.0283 | 0.904 / 1.672 |
+| bcs | 5 nA to 320 nA | 1.0283 | 0.905 / 1.672 |
+| wcs | 5 nA to 320 nA | 1.0283 | 0.904 / 1.672 |
+
+R(T) of each unit is fitted as R(Tr)(1 + tc1 dT + tc2 dT^2). The rppd unit of 1 um by
+15.5 um is 4052 ohm at typ (3654 ohm at bcs, 4450 ohm at wcs) with tc1 of 151 ppm/K. The
+residuals are below 1e-8 of R.
+
+## Leakage, beta and mismatch
+
+| Figure | typ | bcs | wcs |
+|---|---|---|---|
+| substrate leakage of one instance, 27 C / 125 C | 0.49 pA / 85.0 pA | 0.48 pA / 85.0 pA | 0.50 pA / 85.0 pA |
+| beta at 640 nA, -40 C / 27 C / 125 C | 1177 / 662 / 425 | 2142 / 1206 / 777 | 672 / 377 / 241 |
+
+The leakage is the same at every hbt corner, since the kit gives it no corner factor. The
+per-instance VBE sigma over 300 seeds is 2.70 mV, with a standard error of 0.11 mV. The rppd
+unit sigma is 0.640 % (standard error 0.026 %) for 0.5 um by 20 um and 0.448 % (0.018 %) for
+1 um by 15.5 um.
+
+## Prediction
+
+For each temperature of the sweeps, the prediction solves the unit current I at which V(A) =
+V(B), that is VBE1(K I / M1) = I R1 + VBE2(I / M2), and then VREF = I R2 + VBE3(I / M3). The
+mirror and the amplifier are taken as ideal. Each instance's current is split into IC, IB
+(from beta) and the substrate leakage, and VBE follows from IC. With a bypass branch in the
+design, leg C is solved with the bypass device's swept I-V at the corner's own hbt or MOS
+section and R2 at the corner's resistance, so the IS factor and the resistor corner of DR8
+are carried. The bypass threshold is the lowest temperature from which the bypass carries 1 %
+of leg C. Every device whose VBE leaves the kit's window (0.65 V to 0.96 V) is listed with the
+points and temperatures where it does.
+
+On the starting design the prediction against ngspice on the generated schematic, tc bench, is:
+
+| Corner | VREF(27 C) predicted / simulated (V) | box predicted / simulated (mV) | TC predicted / simulated (ppm/C) |
+|---|---|---|---|
+| tt | 1.04510 / 1.04468 | 2.269 / 1.672 | 13.16 / 9.70 |
+| slow_devices_fast_passives | 1.05584 / 1.05539 | 8.322 / 7.687 | 47.77 / 44.14 |
+| fast_devices_slow_passives | 1.03648 / 1.03607 | 3.154 / 3.592 | 18.44 / 21.01 |
+
+The bounds at tt are 1 % in VREF and a factor of 1.5 in box TC. Most of the box error is the
+amplifier's systematic offset, which the prediction does not carry. On the schematic at tt,
+V(A) - V(B) is 43 uV at -40 C and 125 uV at 125 C, and the simulated I R1 lies 61 uV and
+118 uV below the predicted one there. G times that difference tilts VREF by about 0.23 mV
+over the range.
+
+## Self-heating
+
+The slides "Thermal time constant and self-heating of IHP HBTs (rth and cth extraction)" fit
+rth = 13750 NX^-1.1 EI^-0.8 K/W for the SG13 CBEBC HBT. For NX = 1 and the npn13G2 mask
+emitter length of 0.90 um this is 14959 K/W, against the 11.35 kK/W of the kit's model. At the
+operating point of the starting design (tt, 27 C), one instance of each device gives:
+
+| Device | current | power (uW) | rise from the fit (mK) | rise at the VBIC thermal node (mK) |
+|---|---|---|---|---|
+| Q1 | 407 nA | 0.261 | 3.91 | 2.97 |
+| Q2 | 6.36 nA | 0.003 | 0.05 | 0.04 |
+| Q3 | 66.8 nA | 0.040 | 0.59 | 0.45 |
+
+The fit is for an older HBT, so the two are compared only. Both rises are far below the 0.1 K
+at which self-heating would matter to VREF.
