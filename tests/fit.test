@@ -167,6 +167,9 @@ test fit-matching-second {sigmas from 200 instances of one run agree with the se
     lassign [cabin::fit::sigma $units] r_mean r_sigma
     set matching [dict get [fits] matching]
     set unit [lindex [dict get $matching resistor] 0]
+    puts [format "  200 instances at seed 1001: VBE %.3f mV, rppd 0.5 x 20 um %.3f %%;\
+        300 seeds: %.3f mV, %.3f %%" [expr {$vbe_sigma * 1e3}] [expr {100 * $r_sigma / $r_mean}] \
+        [expr {[dict get $matching vbe_sigma_v] * 1e3}] [dict get $unit sigma_pct]]
     list [dict get $unit l_um] \
         [near [expr {$vbe_sigma / [dict get $matching vbe_sigma_v]}] 1 0.2] \
         [near [expr {100 * $r_sigma / $r_mean / [dict get $unit sigma_pct]}] 1 0.2]

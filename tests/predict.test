@@ -69,6 +69,27 @@ test predict-threshold {the bypass threshold is where the bypass first holds 1 %
         [cabin::predict::threshold {25 85 125} {0.02 0.002 0.05} {1 1 1}]
 } -result {85 125 {} 125}
 
+# Q2's array sets the low end and Q1's the high end in the first case, the reverse in the second:
+# 1.2 x 168 x 1 nA = 201.6 nA, 0.9 x 21 / 8 x 10 uA = 23.625 uA;
+# 1.2 x 168 / 0.125 x 1 nA = 1.6128 uA, 0.9 x 21 x 10 uA = 189 uA
+test predict-current-range {the unit current range is the narrower of the two arrays, either way} -body {
+    lmap range [list [cabin::predict::current_range {1e-9 1e-5} 8 21 168] \
+        [cabin::predict::current_range {1e-9 1e-5} 0.125 168 21]] {
+        lmap value $range {format %.5g $value}
+    }
+} -result {{2.016e-07 2.3625e-05} {1.6128e-06 0.000189}}
+
+test predict-current-range-empty {arrays that leave no common current fail} -body {
+    failure {cabin::predict::current_range {1e-9 1e-8} 1 1 1000}
+} -result {{CABIN PREDICT} {no unit current keeps Q1 and Q2 inside the sweeps}}
+
+test predict-garbled-char {a fits file that is not JSON fails} -body {
+    set folder [file join $scratch garbled]
+    file mkdir $folder
+    file copy -force tests/cases/fits_garbled.json [file join $folder fits.json]
+    lindex [failure {cabin::predict::load $folder}] 0
+} -result {CABIN PREDICT}
+
 test predict-outside-table {a current outside the sweeps fails rather than extrapolating} -body {
     lindex [failure {cabin::predict::vbe $char typ 20e-6 27}] 0
 } -result {CABIN PREDICT}

@@ -141,9 +141,7 @@ proc cabin::predict::unit_current {char design corner temp_c r1} {
     set corner_hbt [dict get $corner hbt]
     set currents [lmap curve [dict get $char curves $corner_hbt] {lindex $curve 0}]
 
-    # Bracket inside the sweeps for both arrays
-    set low [expr {1.2 * max([lindex $currents 0] * $m2, [lindex $currents 0] * $m1 / $k)}]
-    set high [expr {0.9 * min([lindex $currents end] * $m2, [lindex $currents end] * $m1 / $k)}]
+    lassign [current_range $currents $k $m1 $m2] low high
     set f_low [mismatch_of_nodes $char $corner_hbt $k $m1 $m2 $low $temp_c $r1]
     set f_high [mismatch_of_nodes $char $corner_hbt $k $m1 $m2 $high $temp_c $r1]
     if {$f_low * $f_high > 0} {
@@ -161,6 +159,17 @@ proc cabin::predict::unit_current {char design corner temp_c r1} {
         }
     }
     return [expr {sqrt($low * $high)}]
+}
+
+# Unit currents that keep both Q1 and Q2 inside the sweeps, with room for the leakage that
+# the sweeps' collector currents lose at the hot end
+proc cabin::predict::current_range {currents k m1 m2} {
+    set low [expr {1.2 * max([lindex $currents 0] * $m2, [lindex $currents 0] * $m1 / $k)}]
+    set high [expr {0.9 * min([lindex $currents end] * $m2, [lindex $currents end] * $m1 / $k)}]
+    if {!($low < $high)} {
+        fail "no unit current keeps Q1 and Q2 inside the sweeps"
+    }
+    return [list $low $high]
 }
 
 proc cabin::predict::mismatch_of_nodes {char corner k m1 m2 current temp_c r1} {
