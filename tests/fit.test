@@ -121,6 +121,24 @@ test fit-window {the model window is read from the kit's model header} -body {
     lrange [cabin::fit::kit_window] 0 1
 } -result {0.65 0.96}
 
+test fit-rerun {fitting the tables again gives the same fits, and prints each residual} -body {
+    set folder [file join $scratch char]
+    file delete -force $folder
+    file copy build/char $folder
+    file delete [file join $folder fits.json]
+    cabin::fit::write [cabin::spec::read spec/bandgap.yaml] $folder
+    string equal [viewFile fits.json $folder] [viewFile fits.json build/char]
+} -match glob -output {*eq. (7) at hbt wcs*residual*eq. (8) at hbt wcs*residual*R(T) at res wcs*residual*} -result 1
+
+test fit-missing-table {a missing sweep table stops the fit with its name} -body {
+    set folder [file join $scratch char_missing]
+    file delete -force $folder
+    file copy build/char $folder
+    file delete [file join $folder resistor_bcs.csv]
+    set result [failure {cabin::fit::write [cabin::spec::read spec/bandgap.yaml] $folder}]
+    list [lindex $result 0] [file tail [lindex [split [lindex $result 1] :] 0]]
+} -match glob -output * -result {{CABIN CHAR} resistor_bcs.csv}
+
 # Figures of build/char against hand values and second simulations
 
 # One instance's area factor has a sigma of 10 %, so VBE moves by NF kT/q x 0.1:

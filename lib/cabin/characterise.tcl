@@ -179,6 +179,22 @@ proc cabin::characterise::bypass_nmos_deck {spec corner} {
     return [join $lines \n]\n
 }
 
+# Fields of one line of a table as numbers, COUNT of them
+proc cabin::characterise::numbers {path number fields count} {
+    if {[llength $fields] != $count} {
+        fail "$path: line $number: [llength $fields] fields, expected $count"
+    }
+    set row {}
+    foreach field $fields {
+        set value [cabin::number $field]
+        if {$value eq ""} {
+            fail "$path: line $number: '$field' is not a finite number"
+        }
+        lappend row $value
+    }
+    return $row
+}
+
 # Tables written by wrdata with wr_singlescale and wr_vecnames. Returns a list of blocks,
 # one for each header, each a list of rows of numbers.
 proc cabin::characterise::read_wrdata {path names} {
@@ -212,18 +228,7 @@ proc cabin::characterise::read_wrdata {path names} {
         if {!$seen} {
             fail "$path: line $number: data before the column names"
         }
-        if {[llength $fields] != [llength $names] + 1} {
-            fail "$path: line $number: [llength $fields] fields, expected [expr {[llength $names] + 1}]"
-        }
-        set row {}
-        foreach field $fields {
-            set value [cabin::number $field]
-            if {$value eq ""} {
-                fail "$path: line $number: '$field' is not a finite number"
-            }
-            lappend row $value
-        }
-        lappend rows $row
+        lappend rows [numbers $path $number $fields [expr {[llength $names] + 1}]]
     }
     if {!$seen} {
         fail "$path: empty table"
@@ -248,18 +253,7 @@ proc cabin::characterise::read_plain {path columns} {
         if {[llength $fields] == 0} {
             continue
         }
-        if {[llength $fields] != $columns} {
-            fail "$path: line $number: [llength $fields] fields, expected $columns"
-        }
-        set row {}
-        foreach field $fields {
-            set value [cabin::number $field]
-            if {$value eq ""} {
-                fail "$path: line $number: '$field' is not a finite number"
-            }
-            lappend row $value
-        }
-        lappend rows $row
+        lappend rows [numbers $path $number $fields $columns]
     }
     if {[llength $rows] == 0} {
         fail "$path: empty table"

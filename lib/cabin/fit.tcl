@@ -158,15 +158,24 @@ proc cabin::fit::sigma {values} {
     return [list $mean $sigma [expr {$sigma / sqrt(2.0 * ($count - 1))}]]
 }
 
-# Kit model window of the HBT, from the header of the kit's model file
-proc cabin::fit::kit_window {} {
+# Path and text of the kit's npn13G2 model file, whose header gives the window and emitter
+proc cabin::fit::model_header {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
     set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]
     if {![file isfile $path]} {
-        fail "$path: missing, so the model window is unknown"
+        fail "$path: missing"
     }
     set chan [open $path r]
     set text [read $chan]
     close $chan
+    return [list $path $text]
+}
+
+# Kit model window of the HBT, from the header of the kit's model file
+proc cabin::fit::kit_window {} {
+    lassign [model_header] path text
     if {![regexp {vbe\s*:\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*V} $text -> low high]} {
         fail "$path: no VBE range in the model header"
     }
@@ -344,45 +353,39 @@ proc cabin::fit::write {spec out} {
     return $target
 }
 
+# COLUMN at one grid point of a bypass table, or a failure
+proc cabin::fit::table_point {path header point column} {
+    set rows [cabin::characterise::read_csv $path $header]
+    set indices [lmap key [dict keys $point] {lsearch -exact $header $key}]
+    foreach row $rows {
+        set match 1
+        foreach index $indices value [dict values $point] {
+            if {abs([lindex $row $index] - $value) > 1e-9} {
+                set match 0
+                break
+            }
+        }
+        if {$match} {
+            return [lindex $row [lsearch -exact $header $column]]
+        }
+    }
+    fail "[file tail $path]: no point at $point"
+}
+
 proc cabin::fit::bypass_spread {out} {
     variable bypass_point
     variable nmos_point
     set npn {}
+    set header [cabin::characterise::header bypass_npn]
     foreach corner $cabin::characterise::hbt_corners {
-        set rows [cabin::characterise::read_csv [file join $out bypass_npn_$corner.csv] \
-            [cabin::characterise::header bypass_npn]]
-        set found ""
-        foreach row $rows {
-            lassign $row vce temp vbe ic
-            if {abs($vce - [dict get $bypass_point vce_v]) < 1e-9
-                && abs($temp - [dict get $bypass_point temp_c]) < 1e-9
-                && abs($vbe - [dict get $bypass_point vbe_v]) < 1e-9} {
-                set found $ic
-            }
-        }
-        if {$found eq ""} {
-            fail "bypass_npn_$corner.csv: no point at $bypass_point"
-        }
-        dict set npn $corner $found
+        dict set npn $corner [table_point [file join $out bypass_npn_$corner.csv] $header \
+            $bypass_point ic_a]
     }
     set nmos {}
+    set header [cabin::characterise::header bypass_nmos]
     foreach corner $cabin::characterise::mos_corners {
-        set rows [cabin::characterise::read_csv [file join $out bypass_nmos_$corner.csv] \
-            [cabin::characterise::header bypass_nmos]]
-        set found ""
-        foreach row $rows {
-            lassign $row vds vsb temp vgs id
-            if {abs($vds - [dict get $nmos_point vds_v]) < 1e-9
-                && abs($vsb - [dict get $nmos_point vsb_v]) < 1e-9
-                && abs($temp - [dict get $nmos_point temp_c]) < 1e-9
-                && abs($vgs - [dict get $nmos_point vgs_v]) < 1e-9} {
-                set found $id
-            }
-        }
-        if {$found eq ""} {
-            fail "bypass_nmos_$corner.csv: no point at $nmos_point"
-        }
-        dict set nmos $corner $found
+        dict set nmos $corner [table_point [file join $out bypass_nmos_$corner.csv] $header \
+            $nmos_point id_a]
     }
     dict with bypass_point {
         puts "bypass npn13G2 at VBE $vbe_v V, VCE $vce_v V, $temp_c C:\

@@ -30,13 +30,7 @@ proc cabin::proof::rth_estimate {nx ei_um} {
 
 # Emitter length of npn13G2 from the kit's model header, "Nx *(0.07 x 0.90)"
 proc cabin::proof::emitter_length {} {
-    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]
-    if {![file isfile $path]} {
-        fail "$path: missing"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
+    lassign [cabin::fit::model_header] path text
     if {![regexp {Emitter size \(mask\):\s*Nx\s*\*\s*\(\s*([0-9.]+)\s*x\s*([0-9.]+)\s*\)} \
             $text -> width length]} {
         fail "$path: no emitter size in the model header"
