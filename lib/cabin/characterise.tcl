@@ -179,6 +179,16 @@ proc cabin::characterise::bypass_nmos_deck {spec corner} {
     return [join $lines \n]\n
 }
 
+proc cabin::characterise::table_text {path} {
+    if {![file isfile $path]} {
+        fail "$path: no table written"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
 # Fields of one line of a table as numbers, COUNT of them
 proc cabin::characterise::numbers {path number fields count} {
     if {[llength $fields] != $count} {
@@ -198,12 +208,7 @@ proc cabin::characterise::numbers {path number fields count} {
 # Tables written by wrdata with wr_singlescale and wr_vecnames. Returns a list of blocks,
 # one for each header, each a list of rows of numbers.
 proc cabin::characterise::read_wrdata {path names} {
-    if {![file isfile $path]} {
-        fail "$path: no table written"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
+    set text [table_text $path]
     set blocks {}
     set rows {}
     set seen 0
@@ -239,12 +244,7 @@ proc cabin::characterise::read_wrdata {path names} {
 
 # A table of numbers without column names, as wrdata writes it by default
 proc cabin::characterise::read_plain {path columns} {
-    if {![file isfile $path]} {
-        fail "$path: no table written"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
+    set text [table_text $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {
