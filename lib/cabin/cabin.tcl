@@ -22,6 +22,22 @@ proc cabin::number {text} {
     return $value
 }
 
+proc cabin::slurp {path} {
+    set chan [open $path r]
+    set text [::read $chan]
+    close $chan
+    return $text
+}
+
+# Writes TEXT under a temporary name and renames it, so a reader never sees half a file
+proc cabin::replace {path text} {
+    set chan [open $path.tmp w]
+    puts -nonewline $chan $text
+    close $chan
+    file rename -force $path.tmp $path
+    return $path
+}
+
 # Options of a command as a dict over its defaults; an unknown or unpaired option is an error
 proc cabin::options {command argv defaults} {
     if {[llength $argv] % 2} {

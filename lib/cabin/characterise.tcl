@@ -179,14 +179,21 @@ proc cabin::characterise::bypass_nmos_deck {spec corner} {
     return [join $lines \n]\n
 }
 
-proc cabin::characterise::table_text {path} {
+# Lines of a table file that hold anything, as {line-number fields}
+proc cabin::characterise::table_lines {path} {
     if {![file isfile $path]} {
         fail "$path: no table written"
     }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
+    set lines {}
+    set number 0
+    foreach line [split [cabin::slurp $path] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] > 0} {
+            lappend lines [list $number $fields]
+        }
+    }
+    return $lines
 }
 
 # Fields of one line of a table as numbers, COUNT of them
@@ -208,20 +215,14 @@ proc cabin::characterise::numbers {path number fields count} {
 # Tables written by wrdata with wr_singlescale and wr_vecnames. Returns a list of blocks,
 # one for each header, each a list of rows of numbers.
 proc cabin::characterise::read_wrdata {path names} {
-    set text [table_text $path]
     set blocks {}
     set rows {}
     set seen 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
+    foreach line [table_lines $path] {
+        lassign $line number fields
         if {[cabin::number [lindex $fields 0]] eq ""} {
             if {[lrange $fields 1 end] ne $names} {
-                fail "$path: line $number: expected the columns '$names', found '$line'"
+                fail "$path: line $number: expected the columns '$names', found '[join $fields]'"
             }
             if {$seen} {
                 lappend blocks $rows
@@ -244,16 +245,9 @@ proc cabin::characterise::read_wrdata {path names} {
 
 # A table of numbers without column names, as wrdata writes it by default
 proc cabin::characterise::read_plain {path columns} {
-    set text [table_text $path]
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        lappend rows [numbers $path $number $fields $columns]
+    foreach line [table_lines $path] {
+        lappend rows [numbers $path {*}$line $columns]
     }
     if {[llength $rows] == 0} {
         fail "$path: empty table"
@@ -270,13 +264,11 @@ proc cabin::characterise::expect_rows {path rows count} {
 # CSV tables
 
 proc cabin::characterise::write_csv {path header rows} {
-    set chan [open $path.tmp w]
-    puts $chan [join $header ,]
+    set lines [list [join $header ,]]
     foreach row $rows {
-        puts $chan [join $row ,]
+        lappend lines [join $row ,]
     }
-    close $chan
-    file rename -force $path.tmp $path
+    cabin::replace $path [join $lines \n]\n
 }
 
 # Rows of a CSV table of numbers with the given header
@@ -284,9 +276,7 @@ proc cabin::characterise::read_csv {path header} {
     if {![file isfile $path]} {
         fail "$path: missing; run bin/cabin characterise"
     }
-    set chan [open $path r]
-    set lines [split [string trimright [read $chan] \n] \n]
-    close $chan
+    set lines [split [string trimright [cabin::slurp $path] \n] \n]
     if {[lindex $lines 0] ne [join $header ,]} {
         fail "$path: header is not '[join $header ,]'"
     }

@@ -30,9 +30,7 @@ proc cabin::corners::read {path {root ""}} {
     if {![file isfile $full]} {
         fail "$path: no such configuration"
     }
-    set chan [open $full r]
-    set lines [split [::read $chan] \n]
-    close $chan
+    set lines [split [cabin::slurp $full] \n]
 
     set corners {}
     set current ""

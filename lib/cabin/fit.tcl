@@ -167,10 +167,7 @@ proc cabin::fit::model_header {} {
     if {![file isfile $path]} {
         fail "$path: missing"
     }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return [list $path $text]
+    return [list $path [cabin::slurp $path]]
 }
 
 # Kit model window of the HBT, from the header of the kit's model file
@@ -345,12 +342,7 @@ proc cabin::fit::write {spec out} {
         resistor [json::write object {*}$resistor_members] \
         matching $matching \
         bypass $bypass]
-    set target [file join $out fits.json]
-    set chan [open $target.tmp w]
-    puts $chan $text
-    close $chan
-    file rename -force $target.tmp $target
-    return $target
+    return [cabin::replace [file join $out fits.json] $text\n]
 }
 
 # COLUMN at one grid point of a bypass table, or a failure

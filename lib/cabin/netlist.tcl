@@ -121,10 +121,7 @@ proc cabin::netlist::read_design {path} {
     if {![file readable $path]} {
         error "$path: cannot read the design" {} {CABIN DESIGN}
     }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    if {[catch {json::json2dict $text} design]} {
+    if {[catch {json::json2dict [cabin::slurp $path]} design]} {
         error "$path: not JSON: $design" {} {CABIN DESIGN}
     }
     return $design
@@ -134,11 +131,7 @@ proc cabin::netlist::write {design_path out_dir} {
     set text [bandgap [read_design $design_path]]
     file mkdir $out_dir
     set target [file join $out_dir bandgap.spice]
-    set fd [open $target.tmp w]
-    puts -nonewline $fd $text
-    close $fd
-    file rename -force $target.tmp $target
-    return $target
+    return [cabin::replace $target $text]
 }
 
 proc cabin::netlist::main {argv} {

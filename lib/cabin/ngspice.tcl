@@ -116,7 +116,7 @@ proc cabin::ngspice::run_many {jobs args} {
             lappend problems "$folder: $problem"
             continue
         }
-        dict set results $name [parse [slurp [file join $folder run.out]]]
+        dict set results $name [parse [cabin::slurp [file join $folder run.out]]]
     }
     if {[llength $problems] > 0} {
         fail [join $problems \n]
@@ -174,20 +174,13 @@ proc cabin::ngspice::done {name status} {
     incr finished
 }
 
-proc cabin::ngspice::slurp {path} {
-    set chan [open $path r]
-    set text [::read $chan]
-    close $chan
-    return $text
-}
-
 # First reason the run in the folder failed, or an empty string
 proc cabin::ngspice::judge {folder status} {
     variable failures
     if {$status ne ""} {
         return "ngspice failed, $status (see run.out)"
     }
-    foreach line [split [slurp [file join $folder run.out]] \n] {
+    foreach line [split [cabin::slurp [file join $folder run.out]] \n] {
         foreach pattern $failures {
             if {[regexp -nocase -- $pattern $line]} {
                 return [string trim $line]

@@ -16,10 +16,7 @@ proc cabin::predict::read_json {path} {
     if {![file isfile $path]} {
         fail "$path: missing; run bin/cabin characterise"
     }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    if {[catch {json::json2dict $text} data]} {
+    if {[catch {json::json2dict [cabin::slurp $path]} data]} {
         fail "$path: not JSON ($data)"
     }
     return $data
@@ -477,10 +474,5 @@ proc cabin::predict::main {argv} {
     set result [vref $char $design [dict get $corners $name]]
     puts [summary $result $name [dict get $char reference_c]]
     file mkdir [dict get $options -out]
-    set target [file join [dict get $options -out] $name.json]
-    set chan [open $target.tmp w]
-    puts $chan [json $result]
-    close $chan
-    file rename -force $target.tmp $target
-    puts $target
+    puts [cabin::replace [file join [dict get $options -out] $name.json] [json $result]\n]
 }

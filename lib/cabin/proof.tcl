@@ -73,9 +73,7 @@ proc cabin::proof::bench_body {path} {
     if {![file isfile $path]} {
         fail "$path: no bench"
     }
-    set chan [open $path r]
-    set lines [split [read $chan] \n]
-    close $chan
+    set lines [split [cabin::slurp $path] \n]
     return [join [lrange $lines 1 end] \n]
 }
 
@@ -111,10 +109,7 @@ proc cabin::proof::run {args} {
     if {![file isfile $cells]} {
         fail "$cells: no schematic"
     }
-    set chan [open $cells r]
-    set text [read $chan]
-    close $chan
-    if {$text ne [cabin::netlist::bandgap $design]} {
+    if {[cabin::slurp $cells] ne [cabin::netlist::bandgap $design]} {
         fail "$cells is not the netlist of [dict get $options -design]; run make netlist"
     }
 
@@ -213,10 +208,5 @@ proc cabin::proof::main {argv} {
     set proof [run {*}$argv]
     puts [text $proof]
     file mkdir $out
-    set target [file join $out proof.json]
-    set chan [open $target.tmp w]
-    puts $chan [json $proof]
-    close $chan
-    file rename -force $target.tmp $target
-    puts $target
+    puts [cabin::replace [file join $out proof.json] [json $proof]\n]
 }
