@@ -24,15 +24,23 @@ proc cabin::netlist::hbt {lines name count node} {
     }
 }
 
-# A resistor is a chain of unit rppd bars; inner nets are NAME_1 .. NAME_(n-1)
-proc cabin::netlist::chain {lines name count from to size} {
+# A resistor is a chain of unit rppd bars; inner nets are NAME_1 .. NAME_(n-1), counted from
+# FROM, except those that TAPS renames (a dict of unit boundary to net)
+proc cabin::netlist::chain {lines name count from to size {taps {}}} {
     upvar $lines out
     set w [um [dict get $size w_um]]
     set l [um [dict get $size l_um]]
     set device [dict get $size device]
     set a $from
     for {set i 0} {$i < $count} {incr i} {
-        set b [expr {$i == $count - 1 ? $to : "${name}_[expr {$i + 1}]"}]
+        set boundary [expr {$i + 1}]
+        if {$i == $count - 1} {
+            set b $to
+        } elseif {[dict exists $taps $boundary]} {
+            set b [dict get $taps $boundary]
+        } else {
+            set b ${name}_$boundary
+        }
         lappend out "X${name}_$i $a $b VSS $device w=$w l=$l b=0"
         set a $b
     }
@@ -52,6 +60,9 @@ proc cabin::netlist::check {design} {
         {mirror fingers} {pair fingers} {load fingers} {second fingers}
     }
     set optional {{startup pullup fingers} {startup sense fingers} {startup pulldown fingers}}
+    if {[dict exists $design bypass]} {
+        lappend required {bypass tap_units} {bypass count}
+    }
     foreach path [concat $required $optional] {
         if {![dict exists $design {*}$path]} {
             if {$path in $optional} {
@@ -62,6 +73,26 @@ proc cabin::netlist::check {design} {
         set value [dict get $design {*}$path]
         if {![string is integer -strict $value] || $value < 1} {
             error "design: [join $path .]: must be a whole count of at least 1, not '$value'" {} {CABIN DESIGN}
+        }
+    }
+    if {[dict exists $design bypass]} {
+        set tap [dict get $design bypass tap_units]
+        set units [dict get $design resistor r2_units]
+        if {$tap >= $units} {
+            error "design: bypass.tap_units: $tap must lie inside R2's $units units" {} {CABIN DESIGN}
+        }
+        set device [expr {[dict exists $design bypass device] ? [dict get $design bypass device] : ""}]
+        if {$device ni {npn13G2 sg13_hv_nmos}} {
+            error "design: bypass.device: '$device' is neither npn13G2 nor sg13_hv_nmos" {} {CABIN DESIGN}
+        }
+        if {$device eq "sg13_hv_nmos"} {
+            foreach key {w_um l_um} {
+                if {![dict exists $design bypass $key]
+                        || ![string is double -strict [dict get $design bypass $key]]
+                        || !([dict get $design bypass $key] > 0)} {
+                    error "design: bypass.$key: a positive size is needed for the nFET" {} {CABIN DESIGN}
+                }
+            }
         }
     }
 }
@@ -92,8 +123,26 @@ proc cabin::netlist::bandgap {design} {
     hbt out Q1 $m1 A
     chain out R1 [dict get $resistor r1_units] B QB $resistor
     hbt out Q2 $m2 QB
-    chain out R2 [dict get $resistor r2_units] VREF C $resistor
+    set units [dict get $resistor r2_units]
+    if {[dict exists $design bypass]} {
+        # the tap sits tap_units above node C, on a unit boundary
+        set bypass [dict get $design bypass]
+        set taps [dict create [expr {$units - [dict get $bypass tap_units]}] TAP]
+    } else {
+        set taps {}
+    }
+    chain out R2 $units VREF C $resistor $taps
     hbt out Q3 $m3 C
+    if {[dict exists $design bypass]} {
+        lappend out "* bypass"
+        if {[dict get $bypass device] eq "npn13G2"} {
+            for {set i 0} {$i < [dict get $bypass count]} {incr i} {
+                lappend out "XQ4_$i VREF TAP C VSS npn13G2 Nx=1"
+            }
+        } else {
+            mos out M4 [dict get $bypass count] VREF TAP C VSS [dict merge $bypass {fingers 1}]
+        }
+    }
 
     lappend out "* error amplifier"
     set pairs [dict get $design pair units]
