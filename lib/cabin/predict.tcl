@@ -6,6 +6,10 @@ package require json::write
 namespace eval cabin::predict {
     # Bypass currents below this are taken as zero when interpolated in ln(I)
     variable floor_a 1e-18
+
+    # Share of the swept collector-substrate leakage that an instance carries; the sizing sets
+    # it to 0 for a moment to find the rise that the leakage puts on VREF
+    variable leakage 1.0
 }
 
 proc cabin::predict::fail {message} {
@@ -100,10 +104,12 @@ proc cabin::predict::parasitics {char corner ic temp_c} {
 
 # An instance that takes CURRENT into collector and base: IC + IB + leakage = CURRENT
 proc cabin::predict::instance {char corner current temp_c} {
+    variable leakage
     set ic $current
     set isub 0.0
     for {set i 0} {$i < 8} {incr i} {
         lassign [parasitics $char $corner $ic $temp_c] ib isub
+        set isub [expr {$isub * $leakage}]
         set ic [expr {$current - $ib - $isub}]
         if {!($ic > 0)} {
             fail "instance current [cabin::fit::format_current $current] at $temp_c C is all leakage"
@@ -129,8 +135,9 @@ proc cabin::predict::resistor_fit {char design corner} {
         is not characterised"
 }
 
-# Unit current I of legs B and C where V(A) = V(B), with the ideal mirror and amplifier
-proc cabin::predict::unit_current {char design corner temp_c r1} {
+# Unit current I of legs B and C where V(A) - V(B) is the amplifier's OFFSET, with an ideal
+# mirror
+proc cabin::predict::unit_current {char design corner temp_c r1 {offset 0.0}} {
     set hbt [dict get $design hbt]
     set k [dict get $hbt K]
     set m1 [dict get $hbt M1]
@@ -139,15 +146,15 @@ proc cabin::predict::unit_current {char design corner temp_c r1} {
     set currents [lmap curve [dict get $char curves $corner_hbt] {lindex $curve 0}]
 
     lassign [current_range $currents $k $m1 $m2] low high
-    set f_low [mismatch_of_nodes $char $corner_hbt $k $m1 $m2 $low $temp_c $r1]
-    set f_high [mismatch_of_nodes $char $corner_hbt $k $m1 $m2 $high $temp_c $r1]
+    set f_low [mismatch_of_nodes $char $corner_hbt $k $m1 $m2 $low $temp_c $r1 $offset]
+    set f_high [mismatch_of_nodes $char $corner_hbt $k $m1 $m2 $high $temp_c $r1 $offset]
     if {$f_low * $f_high > 0} {
         fail "no leg current between [cabin::fit::format_current $low] and\
             [cabin::fit::format_current $high] balances nodes A and B at $temp_c C"
     }
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {sqrt($low * $high)}]
-        set f [mismatch_of_nodes $char $corner_hbt $k $m1 $m2 $middle $temp_c $r1]
+        set f [mismatch_of_nodes $char $corner_hbt $k $m1 $m2 $middle $temp_c $r1 $offset]
         if {($f > 0) == ($f_low > 0)} {
             set low $middle
             set f_low $f
@@ -169,10 +176,10 @@ proc cabin::predict::current_range {currents k m1 m2} {
     return [list $low $high]
 }
 
-proc cabin::predict::mismatch_of_nodes {char corner k m1 m2 current temp_c r1} {
+proc cabin::predict::mismatch_of_nodes {char corner k m1 m2 current temp_c r1 {offset 0.0}} {
     set q1 [instance $char $corner [expr {$k * $current / $m1}] $temp_c]
     set q2 [instance $char $corner [expr {$current / $m2}] $temp_c]
-    return [expr {[dict get $q1 vbe] - [dict get $q2 vbe] - $current * $r1}]
+    return [expr {[dict get $q1 vbe] - [dict get $q2 vbe] - $current * $r1 - $offset}]
 }
 
 # Bypass tables
@@ -312,8 +319,9 @@ proc cabin::predict::bypass_branch {table device design x p r2 count temp_c vc} 
         total [expr {$x + $base + $collector + $substrate}]]
 }
 
-# VREF(T) of DESIGN at CORNER over the characterised temperatures
-proc cabin::predict::vref {char design corner} {
+# VREF(T) of DESIGN at CORNER over the characterised temperatures, with the amplifier's
+# offset V(A) - V(B) where OFFSETS gives it (a list of temperature and volts, rising)
+proc cabin::predict::vref {char design corner {offsets {}}} {
     set fit [resistor_fit $char $design $corner]
     set reference [dict get $char reference_c]
     set window [dict get $char fits window]
@@ -326,7 +334,7 @@ proc cabin::predict::vref {char design corner} {
         set unit [cabin::fit::resistance_at $fit $temp_c $reference]
         set r1 [expr {[dict get $units r1_units] * $unit}]
         set r2 [expr {[dict get $units r2_units] * $unit}]
-        set current [unit_current $char $design $corner $temp_c $r1]
+        set current [unit_current $char $design $corner $temp_c $r1 [offset_at $offsets $temp_c]]
         set q1 [instance $char [dict get $corner hbt] \
             [expr {[dict get $hbt K] * $current / [dict get $hbt M1]}] $temp_c]
         set q2 [instance $char [dict get $corner hbt] \
@@ -364,6 +372,21 @@ proc cabin::predict::vref {char design corner} {
     dict set result flags [flags [dict get $result vbe] $temps \
         [dict get $window vbe_min_v] [dict get $window vbe_max_v]]
     return $result
+}
+
+# Offset at TEMP_C, linear between the points of a list of temperature and volts
+proc cabin::predict::offset_at {offsets temp_c} {
+    if {[llength $offsets] == 0} {
+        return 0.0
+    }
+    set temps {}
+    set values {}
+    foreach {temp value} $offsets {
+        lappend temps $temp
+        lappend values $value
+    }
+    lassign [bracket $temps $temp_c "offset temperature"] i fraction
+    return [expr {[lindex $values $i] + $fraction * ([lindex $values $i+1] - [lindex $values $i])}]
 }
 
 # Box TC over the range, about VREF at the reference temperature: {VREF(Tr) box ppm/C}
