@@ -13,8 +13,8 @@ from parts import Mos, capacitor, hbt_array, mos_row, resistor_bank, upright  # 
 from route import Floorplan, row_of  # noqa: E402
 
 MOS_CELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
-TRACK_ORDER = ["VDD", "VSS", "PG", "A", "B", "TAIL", "D1", "O1", "X", "VREF", "QB", "C"]
-LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "O1", "TAIL", "D1", "X"]
+TRACK_ORDER = ["VDD", "VSS", "PG", "A", "B", "TAIL", "D1", "O1", "X", "VREF", "TAP", "QB", "C"]
+LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "O1", "TAIL", "D1", "X", "TAP"]
 
 # fingers: the kit's least width, and the widest that one tie strip on each side keeps within 20 um (LU.a)
 MIN_FINGER = 0.3
@@ -67,6 +67,24 @@ def read_design(path):
     if not isinstance(design, dict):
         raise DesignError(f"{path}: not a JSON object")
     return design
+
+
+def bypass(design):
+    """The bypass device, checked against R2, or None for a design without the branch."""
+    if "bypass" not in design:
+        return None
+    device = field(design, "bypass", "device")
+    if device not in ("npn13G2", "sg13_hv_nmos"):
+        raise DesignError(f"design: bypass.device: {device!r} is neither npn13G2 nor sg13_hv_nmos")
+    tap, units = count(design, "bypass", "tap_units"), count(design, "resistor", "r2_units")
+    if tap >= units:
+        raise DesignError(f"design: bypass.tap_units: {tap} must lie inside R2's {units} units")
+    number = count(design, "bypass", "count")
+    if device == "npn13G2" and number > 1:
+        raise DesignError(f"design: bypass.count: one npn13G2 bypass unit is drawn, not {number}")
+    if device == "sg13_hv_nmos" and field(design, "bypass").get("fingers", 1) != 1:
+        raise DesignError("design: bypass.fingers: the netlist gives the bypass nFET one finger")
+    return device
 
 
 def transistors(design, group, name, units, drain, gate, source):
@@ -173,11 +191,12 @@ def pack(items, width):
 
 
 def passives(kit, design):
-    # chains end on the bottom heads
+    # chains end on the bottom heads, and R2's tap sits tap_units above node C as in the netlist
+    r1, r2 = count(design, "resistor", "r1_units"), count(design, "resistor", "r2_units")
+    taps = {r2 - count(design, "bypass", "tap_units"): "TAP"} if bypass(design) else {}
     chains = []
-    for units, first, last in ((count(design, "resistor", "r1_units"), "B", "QB"),
-                               (count(design, "resistor", "r2_units"), "VREF", "C")):
-        chains.append((units, first, last, "bottom" if units % 2 == 0 else "top"))
+    for units, first, last, inner in ((r1, "B", "QB", {}), (r2, "VREF", "C", taps)):
+        chains.append((units, first, last, "bottom" if units % 2 == 0 else "top", inner))
     blocks = [resistor_bank(kit, chains, size(design, "resistor", "w_um"), size(design, "resistor", "l_um"))]
     for key, top_net in (("miller", "O1"), ("supply", "VDD")):
         if field(design, "compensation", key, "device") != "cap_cmim":
@@ -231,7 +250,8 @@ def narrowest(kit, design):
 
 def build(kit, design, width, name):
     top = kit.layout.create_cell(name)
-    floorplan(kit, design, width).build(top, LABELS)
+    labels = LABELS if bypass(design) else [net for net in LABELS if net != "TAP"]
+    floorplan(kit, design, width).build(top, labels)
     return top
 
 

@@ -298,7 +298,8 @@ def hbt_array(kit, order, columns, pitch_x=6.6, pitch_y=7.0, tap_every=4):
 def resistor_bank(kit, chains, width, length, pitch=None, spacing=3.0):
     """Unit rppd bars in a row, each chain joined end to end by Metal1 straps.
 
-    chains: (count, first net, last net, first end) with first end "top" or "bottom".
+    chains: (count, first net, last net, first end, taps) with first end "top" or "bottom" and taps
+    a dict of unit boundary, counted from the first net, to the net pinned on that boundary's strap.
     """
     cell = kit.cell("rppd", w=um(width), l=um(length), b="0")
     heads = sorted(kit.boxes(cell, "M1"), key=lambda box: box.bottom)
@@ -307,7 +308,7 @@ def resistor_bank(kit, chains, width, length, pitch=None, spacing=3.0):
     pitch = pitch or snap(width + 0.3)
     block = Block(kit.layout)
     x = 0.0
-    for count, first, last, end in chains:
+    for count, first, last, end, taps in chains:
         side = 1 if end == "top" else 0
         start = heads[side].center().moved(x, 0)
         block.square("M1", start.x, start.y, PAD)
@@ -318,6 +319,10 @@ def resistor_bank(kit, chains, width, length, pitch=None, spacing=3.0):
             if n + 1 < count:
                 head = heads[side]
                 block.rect("M1", x + head.left, head.bottom, x + pitch + head.right, head.top)
+                if n + 1 in taps:
+                    middle = x + (head.left + pitch + head.right) / 2
+                    block.square("M1", middle, head.center().y, PAD)
+                    block.pin(taps[n + 1], middle, head.center().y, 1 if side else -1)
                 x += pitch
         finish = heads[side].center().moved(x, 0)
         block.square("M1", finish.x, finish.y, PAD)
