@@ -122,6 +122,8 @@ def devices(design):
         transistors(design, ("startup", "sense"), "S2", 1, "X", "A", "VSS"),
         transistors(design, ("startup", "pulldown"), "S3", 1, "PG", "X", "VSS"),
     ]
+    if bypass(design) == "sg13_hv_nmos":
+        nmos.append(transistors(design, ("bypass",), "M4", count(design, "bypass", "count"), "VREF", "TAP", "C"))
     return pmos, nmos
 
 
@@ -225,14 +227,16 @@ def floorplan(kit, design, width):
         rows.append(row_of(kit, [item.make(toward) for item in row], gap=ROW_GAP,
                            align="bottom" if toward < 0 else "top"))
 
-    # HBT array near square, widened up to the rows above
+    # HBT array near square, widened up to the rows above; a bypass unit needs a row below its own
     order = ["A"] * m1 + ["QB"] * (n * m1) + ["C"] * m3
-    total = len(order)
+    split = ("VREF", "TAP", "C") if bypass(design) == "npn13G2" else None
+    total = len(order) + 1 if split else len(order)
+    most = total - 1 if split else total
     widest = max(row.bbox().width() for row in rows)
-    columns = max(1, math.ceil(math.sqrt(total * 7.0 / 6.6)))
-    array = cached(hbt_array, kit, order, columns)
-    while columns < total:
-        wider = cached(hbt_array, kit, order, columns + 1)
+    columns = min(most, max(1, math.ceil(math.sqrt(total * 7.0 / 6.6))))
+    array = cached(hbt_array, kit, order, columns, split)
+    while columns < most:
+        wider = cached(hbt_array, kit, order, columns + 1, split)
         if wider.bbox().width() > widest:
             break
         columns, array = columns + 1, wider

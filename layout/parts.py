@@ -19,6 +19,10 @@ NPN_STRAP = (0.6, 0.975)
 NPN_TOP = 3.78
 NPN_BOTTOM = -3.33
 
+# risers of a split unit: base on Metal1 left of the collector, emitter on Metal2 at its right edge
+NPN_BASE_RISER = -1.45
+NPN_EMITTER_RISER = 0.775
+
 # source comb depth below the fingers
 COMB = 0.6
 
@@ -218,15 +222,19 @@ def mos_row(kit, devices, toward, gap=1.2):
     return row
 
 
-def hbt_array(kit, order, columns, pitch_x=6.6, pitch_y=7.0, tap_every=4):
+def hbt_array(kit, order, columns, bypass=None, pitch_x=6.6, pitch_y=7.0, tap_every=4):
     """npn13G2 units on one pitch, filled row by row from the bottom with the collector nets in order.
 
     Emitters sit on a Metal2 rail per row and collectors on a Metal3 track of their net above
     the row. A Metal4 column per net on the left joins the tracks, and the pins leave at the top.
+    bypass, a (collector, base, emitter) triple of nets, adds one split unit after the others.
     """
     cell = kit.cell("npn13G2", Nx=1)
-    nets = list(dict.fromkeys(order))
-    rows = math.ceil(len(order) / columns)
+    units = len(order) + (1 if bypass else 0)
+    nets = list(dict.fromkeys(order + list(bypass or ())))
+    rows = math.ceil(units / columns)
+    if bypass and rows < 2:
+        raise RuntimeError("npn13G2 array: the bypass unit needs a row below its own")
     track = {net: 2.0 + 0.8 * k for k, net in enumerate(nets)}
     block = Block(kit.layout)
 
@@ -253,39 +261,71 @@ def hbt_array(kit, order, columns, pitch_x=6.6, pitch_y=7.0, tap_every=4):
     bar = (right + 0.5, right + 1.5)
     for x in tap_x:
         block.rect("pSD", x - PTAP / 2 - TAP_GAP, NPN_BOTTOM, x + PTAP / 2 + TAP_GAP, (rows - 1) * pitch_y + NPN_TOP)
+    split = len(order) if bypass else None
+    used = []
     for row in range(rows):
         y = row * pitch_y
-        block.rect("M2", tap_x[0] - 0.4, y + NPN_EMITTER_M2[0], bar[1], y + NPN_EMITTER_M2[1])
+        low, high = y + NPN_EMITTER_M2[0], y + NPN_EMITTER_M2[1]
+        if split is not None and split // columns == row:
+            # The rail stops short of the bypass unit on both sides. Its left part reaches VSS
+            # through a link at the first tap column to the rail below, the right part through the bar.
+            cut = unit_x[split % columns]
+            block.rect("M2", tap_x[0] - 0.4, low, cut - NPN_RING, high)
+            block.rect("M2", cut + NPN_RING, low, bar[1], high)
+            block.rect("M2", tap_x[0] - 0.4, low - pitch_y, tap_x[0] + 0.2, high)
+        else:
+            block.rect("M2", tap_x[0] - 0.4, low, bar[1], high)
         for x in tap_x:
             block.place(tie, x - PTAP / 2, y - PTAP / 2)
             block.via("M1", x, y)
         ends = {}
         for column, x in enumerate(unit_x):
             index = row * columns + column
-            if index >= len(order):
+            if index >= units:
                 break
-            net = order[index]
             block.place(cell, x, y)
+            if index == split:
+                collector, base, emitter = bypass
+            else:
+                collector, base, emitter = order[index], None, None
 
-            # base to collector, collector up to its track
-            for side in (-1, 1):
-                block.rect("M1", x + side * NPN_STRAP[0], y + NPN_BASE[0], x + side * NPN_STRAP[1], y + NPN_COLLECTOR[1])
-            level = y + track[net]
+                # base to collector
+                for side in (-1, 1):
+                    block.rect("M1", x + side * NPN_STRAP[0], y + NPN_BASE[0], x + side * NPN_STRAP[1], y + NPN_COLLECTOR[1])
+
+            # collector up to its track
+            level = y + track[collector]
             block.rect("M1", x - 0.2, y + NPN_COLLECTOR[0], x + 0.2, level + 0.2)
             block.stack("M1", "M3", x, level)
-            ends[net] = x
+            ends[collector] = max(x, ends.get(collector, x))
+            if base is None:
+                continue
+
+            # base out to the left and up on Metal1, emitter up on Metal2 at the right edge
+            riser = x + NPN_BASE_RISER
+            level = y + track[base]
+            block.rect("M1", riser - 0.15, y + NPN_BASE[0], x, y + NPN_BASE[1])
+            block.rect("M1", riser - 0.15, y + NPN_BASE[0], riser + 0.15, level + 0.2)
+            block.stack("M1", "M3", riser, level)
+            ends[base] = max(riser, ends.get(base, riser))
+            riser = x + NPN_EMITTER_RISER
+            level = y + track[emitter]
+            block.rect("M2", riser - 0.15, high - 0.1, riser + 0.15, level + 0.2)
+            block.via("M2", riser, level)
+            ends[emitter] = max(riser, ends.get(emitter, riser))
 
         # tracks to the net columns
         for net, x in ends.items():
             level = y + track[net]
             block.rect("M3", column_x[net] - 0.2, level - 0.2, x + 0.2, level + 0.2)
             block.via("M3", column_x[net], level)
+        used.append(set(ends))
 
-    # pins
-    top = (rows - 1) * pitch_y + NPN_TOP + 1.0
+    # pins, above the highest track
+    levels = [row * pitch_y + track[net] for row in range(rows) for net in used[row]]
+    top = max((rows - 1) * pitch_y + NPN_TOP, max(levels)) + 1.0
     for net in nets:
-        lowest = min(row * pitch_y + track[net] for row in range(rows)
-                     if net in order[row * columns:(row + 1) * columns])
+        lowest = min(row * pitch_y + track[net] for row in range(rows) if net in used[row])
         block.rect("M4", column_x[net] - 0.2, lowest - 0.2, column_x[net] + 0.2, top)
         block.pin(net, column_x[net], top, 1, "M4")
     block.rect("M2", bar[0], NPN_EMITTER_M2[0], bar[1], top + 0.2)
