@@ -22,3 +22,11 @@ A MOS is drawn with `ng` set to the group's `fingers` field, or 1 where the fiel
 ## Well ties
 
 Every MOS block has a tie strip on the side away from its channel (ntap1 inside the NWell for PMOS, ptap1 for NMOS). A block taller than 15 um gets a second strip on the channel side, and one taller than 30 um also gets tap columns between its devices, no more than 20 um apart. This keeps every active within the 20 um of LU.a and LU.b. A flat finger wider than 34 um is refused, because strips on both sides no longer reach its middle.
+
+## Bypass branch
+
+A design with a `bypass` section has R2 tapped where the netlist puts net TAP, on the strap of the unit boundary that lies `tap_units` units above node C. The pin sits in the middle of that strap, and TAP is labelled with the other probed nets.
+
+An npn13G2 bypass is one more unit of the HBT array, placed after Q1, Q2 and Q3, so it lands in the top row. Its base leaves the unit to the left on Metal1 and its emitter rises on Metal2 at the unit's right edge, each to a Metal3 track and Metal4 column of its own. The emitter rail of that row stops short of the unit on both sides. The part on the left stays on VSS through a Metal2 link at the first tap column to the rail below, so the array always keeps a row under the bypass unit. We draw a single bypass HBT and refuse a larger `count`.
+
+An sg13_hv_nmos bypass is a MOS group of its own in an NMOS row, `count` devices with one finger each, as in the netlist.
