@@ -8,8 +8,9 @@ PYTHON  ?= python3
 CHAR    := build/char/fits.json
 GDS     := build/gds/bandgap.gds
 TC_RUN  := build/signoff/bandgap/spec
+SEEDS   ?= 200
 
-.PHONY: all spec char netlist layout proof signoff box unit test clean
+.PHONY: all spec char netlist layout proof signoff box matching unit test clean
 
 all: spec char netlist layout
 
@@ -38,6 +39,12 @@ signoff: all
 # The tc bench's own figure at tt against a recomputation from its VREF(T) table
 box: signoff
 	$(PYTHON) scripts/box_tc.py $(TC_RUN)/tc/tt/vref_t.txt --values $(TC_RUN)/values.csv --corner tt
+
+# VREF sigma by device group on the netlist that the last signoff run extracted, against the
+# terms of build/design/bandgap.json. At 200 seeds a group it runs 800 simulations, so make test
+# leaves it out.
+matching:
+	$(CABIN) matching -seeds $(SEEDS)
 
 unit: char netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -30,6 +30,7 @@ branch and the amplifier sizing come next, and `signoff/pending` lists what is s
 | `cabin fit` | `build/char/` tables | `build/char/fits.json` again, without new sweeps |
 | `cabin predict -design D -corner C` | design, `build/char/`, corners of `signoff/bandgap.toml` | `build/predict/C.json`: VREF(T), box TC and the model-window flags |
 | `cabin proof` | design, `cells/bandgap.spice`, `build/char/` | prediction against ngspice on the schematic, and self-heating |
+| `cabin matching` | netlist extracted by signoff, sizing terms of `build/design/bandgap.json` | `build/matching/split.json`: VREF sigma over 200 seeds for each device group, against the predicted terms |
 | `cabin netlist` | design | `cells/bandgap.spice` |
 | `cabin layout` | design | `build/gds/bandgap.gds` |
 
