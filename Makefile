@@ -2,7 +2,7 @@
 # specification, then sign-off and the unit tests.
 
 SPEC    ?= spec/bandgap.yaml
-DESIGN  ?= spec/bandgap.start.json
+DESIGN  ?= build/design/bandgap.json
 CABIN   := tclsh bin/cabin
 PYTHON  ?= python3
 CHAR    := build/char/fits.json
@@ -10,9 +10,9 @@ GDS     := build/gds/bandgap.gds
 TC_RUN  := build/signoff/bandgap/spec
 SEEDS   ?= 200
 
-.PHONY: all spec char netlist layout proof signoff box matching unit test clean
+.PHONY: all spec char size netlist layout proof signoff box report matching unit test clean
 
-all: spec char netlist layout
+all: spec char size netlist layout
 
 spec:
 	$(CABIN) spec $(SPEC) > /dev/null
@@ -22,7 +22,13 @@ char: $(CHAR)
 $(CHAR): $(SPEC) lib/cabin/characterise.tcl lib/cabin/fit.tcl lib/cabin/ngspice.tcl
 	$(CABIN) characterise -spec $(SPEC)
 
-netlist: spec
+size: $(DESIGN)
+
+$(DESIGN): $(CHAR) $(SPEC) spec/amplifier.json spec/crossings.toml signoff/bandgap.toml \
+		lib/cabin/size.tcl lib/cabin/predict.tcl lib/cabin/netlist.tcl
+	$(CABIN) size -spec $(SPEC) -out $@
+
+netlist: spec $(DESIGN)
 	$(CABIN) netlist -design $(DESIGN) -out cells
 
 layout: $(GDS)
@@ -40,17 +46,21 @@ signoff: all
 box: signoff
 	$(PYTHON) scripts/box_tc.py $(TC_RUN)/tc/tt/vref_t.txt --values $(TC_RUN)/values.csv --corner tt
 
+# Predicted box TC beside the extracted block's at every corner, and the crossings run on it
+report: signoff
+	$(CABIN) report
+
 # VREF sigma by device group on the netlist that the last signoff run extracted, against the
 # terms of build/design/bandgap.json. At 200 seeds a group it runs 800 simulations, so make test
 # leaves it out.
 matching:
 	$(CABIN) matching -seeds $(SEEDS)
 
-unit: char netlist
+unit: char size netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	tclsh tests/all.tcl
 
-test: signoff box unit
+test: signoff box report unit
 
 clean:
 	rm -rf build

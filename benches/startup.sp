@@ -14,7 +14,9 @@ let vce_a = v(xdut.a)
 let vce_b = v(xdut.qb)
 let vce_c = v(xdut.c)
 let vce_op = (vce_a + vce_b + abs(vce_a - vce_b)) / 2
+let vce_bypass = (v(vref) - v(xdut.c))
 let vce_op = (vce_op + vce_c + abs(vce_op - vce_c)) / 2
+let vce_op = (vce_op + vce_bypass + abs(vce_op - vce_bypass)) / 2
 set vce_op = "$&vce_op"
 
 * ramp from all nodes at zero
@@ -25,7 +27,9 @@ let vce_a = vecmax(v(xdut.a))
 let vce_b = vecmax(v(xdut.qb))
 let vce_c = vecmax(v(xdut.c))
 let vce_tran = (vce_a + vce_b + abs(vce_a - vce_b)) / 2
+let vce_bypass = vecmax(v(vref) - v(xdut.c))
 let vce_tran = (vce_tran + vce_c + abs(vce_tran - vce_c)) / 2
+let vce_tran = (vce_tran + vce_bypass + abs(vce_tran - vce_bypass)) / 2
 set vce_tran = "$&vce_tran"
 set t_settle = "$&t_settle"
 
@@ -40,7 +44,9 @@ let vce_a = vecmax(v(xdut.a))
 let vce_b = vecmax(v(xdut.qb))
 let vce_c = vecmax(v(xdut.c))
 let vce_dc = (vce_a + vce_b + abs(vce_a - vce_b)) / 2
+let vce_bypass = vecmax(v(vref) - v(xdut.c))
 let vce_dc = (vce_dc + vce_c + abs(vce_dc - vce_c)) / 2
+let vce_dc = (vce_dc + vce_bypass + abs(vce_dc - vce_bypass)) / 2
 
 let vce = ($vce_op + $vce_tran + abs($vce_op - $vce_tran)) / 2
 let vce = (vce + vce_dc + abs(vce - vce_dc)) / 2

@@ -14,7 +14,9 @@ let vce_a = vecmax(v(xdut.a))
 let vce_b = vecmax(v(xdut.qb))
 let vce_c = vecmax(v(xdut.c))
 let vce = (vce_a + vce_b + abs(vce_a - vce_b)) / 2
+let vce_bypass = vecmax(v(vref) - v(xdut.c))
 let vce = (vce + vce_c + abs(vce - vce_c)) / 2
+let vce = (vce + vce_bypass + abs(vce - vce_bypass)) / 2
 echo "tc_ppm = $&tc"
 echo "vce_max_v = $&vce"
 wrdata vref_t_wide.txt v(vref)

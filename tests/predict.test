@@ -9,7 +9,7 @@ configure -tmpdir [file join $root build tests]
 
 set scratch [makeDirectory predict]
 set char [cabin::predict::load build/char]
-set start [cabin::netlist::read_design spec/bandgap.start.json]
+set start [cabin::netlist::read_design tests/cases/bandgap.start.json]
 set typical {process tt res typ cap typ hbt typ vdd 3.3 temp 27}
 
 proc failure {script} {

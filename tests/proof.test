@@ -56,7 +56,7 @@ test proof-stale-netlist {a schematic that is not the design's netlist is refuse
     lindex [failure {cabin::proof::run -cells $other -root $scratch}] 0
 } -result {CABIN PROOF}
 
-# The proof on the starting design
+# The proof on the sized design
 set proof [cabin::proof::run -root $scratch]
 puts [cabin::proof::text $proof]
 

@@ -54,7 +54,7 @@ proc cabin::options {command argv defaults} {
 
 proc cabin::usage {} {
     return "usage: cabin spec FILE | cabin characterise ... | cabin fit ... | cabin predict ...\
-        | cabin size ... | cabin proof ... | cabin matching ... | cabin netlist ... | cabin layout ..."
+        | cabin size ... | cabin proof ... | cabin report ... | cabin matching ... | cabin netlist ... | cabin layout ..."
 }
 
 proc cabin::dispatch {argv} {
@@ -66,7 +66,7 @@ proc cabin::dispatch {argv} {
             }
             puts [spec::json [spec::read [lindex $argv 0]]]
         }
-        characterise - fit - predict - size - proof - matching - netlist - layout {
+        characterise - fit - predict - size - proof - report - matching - netlist - layout {
             if {[info commands ::cabin::${command}::main] eq ""} {
                 error "$command: not built"
             }
@@ -93,7 +93,7 @@ proc cabin::main {argv} {
 }
 
 apply {{dir} {
-    foreach f {spec ngspice corners characterise fit predict size proof matching netlist layout} {
+    foreach f {spec ngspice corners characterise fit predict size proof report matching netlist layout} {
         set path [file join $dir $f.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

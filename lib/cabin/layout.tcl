@@ -24,7 +24,7 @@ proc cabin::layout::write {design_path gds_path} {
 
 proc cabin::layout::main {argv} {
     set options [cabin::options layout $argv [dict create \
-        -design [file join $::cabin::root spec bandgap.start.json] \
+        -design [file join $::cabin::root build design bandgap.json] \
         -out [file join $::cabin::root build gds bandgap.gds]]]
     puts [write [dict get $options -design] [dict get $options -out]]
 }

@@ -185,7 +185,7 @@ proc cabin::netlist::write {design_path out_dir} {
 
 proc cabin::netlist::main {argv} {
     set options [cabin::options netlist $argv [dict create \
-        -design [file join $::cabin::root spec bandgap.start.json] \
+        -design [file join $::cabin::root build design bandgap.json] \
         -out [file join $::cabin::root cells]]]
     puts [write [dict get $options -design] [dict get $options -out]]
 }

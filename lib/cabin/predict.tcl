@@ -64,6 +64,14 @@ proc cabin::predict::temperature_index {char temp_c} {
 # Fraction of X between A and B, and the lower index, for a sorted list
 proc cabin::predict::bracket {values x what} {
     set last [expr {[llength $values] - 1}]
+
+    # rounding of a value computed to lie on an edge
+    set slack [expr {1e-9 * max(1.0, abs([lindex $values 0]), abs([lindex $values end]))}]
+    if {$x < [lindex $values 0] && $x >= [lindex $values 0] - $slack} {
+        set x [lindex $values 0]
+    } elseif {$x > [lindex $values end] && $x <= [lindex $values end] + $slack} {
+        set x [lindex $values end]
+    }
     if {$x < [lindex $values 0] || $x > [lindex $values end]} {
         fail "$what [format %.4g $x] outside the characterised [format %.4g [lindex $values 0]]\
             to [format %.4g [lindex $values end]]"
@@ -482,7 +490,7 @@ proc cabin::predict::json {result} {
 
 proc cabin::predict::main {argv} {
     set options [cabin::options predict $argv [dict create \
-        -design [file join $::cabin::root spec bandgap.start.json] \
+        -design [file join $::cabin::root build design bandgap.json] \
         -corner tt \
         -config signoff/bandgap.toml \
         -char [file join $::cabin::root build char] \

@@ -64,6 +64,7 @@ proc cabin::proof::meets {row} {
 
 proc cabin::proof::deck {corner cells body title} {
     set lines [list $title {*}[cabin::corners::libraries $corner]]
+    lappend lines ".option reltol=1e-4"
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     lappend lines ".include [file normalize $cells]"
     return "[join $lines \n]\n$body"
@@ -97,7 +98,7 @@ proc cabin::proof::heating_body {} {
 proc cabin::proof::run {args} {
     variable corners
     set options [cabin::options proof $args [dict create \
-        -design [file join $::cabin::root spec bandgap.start.json] \
+        -design [file join $::cabin::root build design bandgap.json] \
         -cells [file join $::cabin::root cells bandgap.spice] \
         -config signoff/bandgap.toml \
         -char [file join $::cabin::root build char] \

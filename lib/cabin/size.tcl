@@ -32,13 +32,22 @@ namespace eval cabin::size {
     # R2/R1 from unit counts within this share of the chosen G, with R1's count kept
     # within 20 % of the unit current's
     variable ratio_tolerance 0.001
-    variable r1_window 0.2
+    variable r1_window 0.3
+    variable pairs_tried 5
+
+    # Passes corrected by the schematic before the counts must have settled
+    variable passes 4
 
     # Minimax: G and p on a 5 C grid, the chosen design again at 1 C
     variable search_step_c 5
     variable gain_range {3.7 4.5}
     variable gain_tolerance 2e-5
     variable taps {npn13G2 {0.30 0.70} sg13_hv_nmos {0.30 1.00}}
+
+    # Room kept below the TC row for what the prediction cannot see. Corrected by the
+    # schematic it still came 0.5 ppm/C under ngspice at the rising crossing, and the extracted
+    # block rose by another 1.0 to 1.4 ppm/C there.
+    variable guard_ppm 2.5
 
     # Start-up: leg C may overshoot while I x R2 stays below this (DR11)
     variable overshoot_vce_v 1.1
@@ -234,12 +243,15 @@ proc cabin::size::array {char spec} {
 
 # Temperature coefficient
 
-# Leg currents and Q3 of a design at one corner, the part of VREF that G and p leave alone
-proc cabin::size::core {char design corner temps {offsets {}}} {
+# Leg currents and Q3 of a design at one corner, the part of VREF that G and p leave alone.
+# CORRECTION may hold the amplifier's offset and the residual of VREF against the schematic,
+# each a list of temperature and volts.
+proc cabin::size::core {char design corner temps {correction {}}} {
     set fit [cabin::predict::resistor_fit $char $design $corner]
     set reference [dict get $char reference_c]
     set r1_units [dict get $design resistor r1_units]
     set m3 [dict get $design hbt M3]
+    set offsets [dict_or $correction offset {}]
     set rows {}
     foreach temp $temps {
         set unit [cabin::fit::resistance_at $fit $temp $reference]
@@ -248,7 +260,7 @@ proc cabin::size::core {char design corner temps {offsets {}}} {
         set q3 [cabin::predict::instance $char [dict get $corner hbt] [expr {$current / $m3}] $temp]
         lappend rows [list $temp $current [expr {$r1_units * $unit}] [dict get $q3 vbe]]
     }
-    return [dict create corner $corner rows $rows]
+    return [dict create corner $corner rows $rows residual [dict_or $correction residual {}]]
 }
 
 # Leg C with a bypass: the current X in R2's lower part from the fixed point
@@ -303,6 +315,7 @@ proc cabin::size::curve {char core m3 gain device p} {
     if {$device ne "none"} {
         set table [bypass_table $char $device $corner]
     }
+    set residual [dict_or $core residual {}]
     foreach row [dict get $core rows] {
         lassign $row temp current r1 vbe3
         set r2 [expr {$gain * $r1}]
@@ -312,6 +325,7 @@ proc cabin::size::curve {char core m3 gain device p} {
         } else {
             lassign [leg $char $corner $table $device $temp $current $r2 $p $m3 $vbe3] vref bypass
         }
+        set vref [expr {$vref + [cabin::predict::offset_at $residual $temp]}]
         lappend temps $temp
         lappend vrefs $vref
         lappend taken $bypass
@@ -366,28 +380,30 @@ proc cabin::size::best_gain {char cores m3 device p} {
 
 # Counts and taps
 
-# R1 and R2 as unit counts whose ratio is nearest GAIN, R1 within the window about NOMINAL;
-# the count nearest NOMINAL wins a tie
-proc cabin::size::counts {gain nominal} {
+# R1 and R2 as unit counts whose ratio lies within the tolerance of the G that the minimax
+# wants at that R1, which is A + B ln(R1), with R1 within the window about NOMINAL. The
+# pairs come nearest first, and the count nearest NOMINAL first among equals.
+proc cabin::size::counts {line nominal} {
     variable ratio_tolerance
     variable r1_window
+    lassign $line a b
     set low [expr {max(1, int(ceil($nominal * (1 - $r1_window))))}]
     set high [expr {int(floor($nominal * (1 + $r1_window)))}]
-    set best ""
+    set pairs {}
     for {set r1 $low} {$r1 <= $high} {incr r1} {
+        set gain [expr {$a + $b * log($r1)}]
         set r2 [expr {int(round($gain * $r1))}]
         set error [expr {abs(double($r2) / $r1 / $gain - 1)}]
-        set distance [expr {abs($r1 - $nominal)}]
-        if {$best eq "" || $error < [lindex $best 2] - 1e-12
-                || (abs($error - [lindex $best 2]) <= 1e-12 && $distance < [lindex $best 3])} {
-            set best [list $r1 $r2 $error $distance]
+        if {$error <= $ratio_tolerance} {
+            lappend pairs [list $r1 $r2 $error [expr {abs($r1 - $nominal)}]]
         }
     }
-    if {$best eq "" || [lindex $best 2] > $ratio_tolerance} {
-        fail [format "no R2/R1 within %g %% of G %.5f with R1 from %d to %d units" \
-            [expr {$ratio_tolerance * 100}] $gain $low $high]
+    if {[llength $pairs] == 0} {
+        fail [format "no R2/R1 within %g %% of G with R1 from %d to %d units" \
+            [expr {$ratio_tolerance * 100}] $low $high]
     }
-    return [lrange $best 0 1]
+    set pairs [lsort -real -index 3 $pairs]
+    return [lmap pair [lsort -real -index 2 $pairs] {lrange $pair 0 2}]
 }
 
 proc cabin::size::tap {p r2} {
@@ -485,36 +501,52 @@ proc cabin::size::least_tap {char core m3 gain device rise range} {
     return $high
 }
 
-# The bypass has to take out the rise that the leakage of the array puts on VREF at the hot
-# end of the typical corner. For each device the least tap that does so is the candidate,
-# since the worst box only grows with the bypass, and G is searched with it. The design
-# without a bypass is kept beside them as the reference.
-proc cabin::size::bypass_candidates {char design corners temps offsets typical} {
+# The bypass is there to take out the rise that the array's leakage puts on VREF at the hot
+# end of the typical corner. Its current follows the IS factor of each corner, so it also
+# tilts the crossings apart (DR8), and the minimax alone would always choose none. Each
+# device therefore takes out as much of the rise as keeps the worst box GUARD below the
+# limit, with none kept beside them as the reference.
+proc cabin::size::bypass_candidates {char design corners temps offsets typical limit} {
     variable taps
+    variable guard_ppm
     set m3 [dict get $design hbt M3]
     set plain [cores $char $design $corners $temps $offsets none]
     lassign [best_gain $char $plain $m3 none 0] gain tc name
     set candidates [list [dict create device none p 0 gain $gain tc_ppm $tc corner $name threshold_c "" \
         take_v 0.0]]
+    set target [expr {$limit - $guard_ppm}]
     set typical_offsets [dict_or $offsets $typical {}]
     set hot [lindex $temps end]
     set reference [core $char $design [dict get $corners $typical] $temps $typical_offsets]
+    set rise [leakage_rise $char $design [dict get $corners $typical] $hot $gain $typical_offsets]
     foreach {device range} $taps {
         set cores [cores $char $design $corners $temps $offsets $device]
-        set best $gain
-        set p ""
-        for {set i 0} {$i < 2} {incr i} {
-            set rise [leakage_rise $char $design [dict get $corners $typical] $hot $best $typical_offsets]
-            set p [least_tap $char $reference $m3 $best $device $rise [lrange $range 0 1]]
-            if {$p eq ""} {
-                break
-            }
-            lassign [best_gain $char $cores $m3 $device $p] best tc name
-        }
-        if {$p eq ""} {
+        set full [least_tap $char $reference $m3 $gain $device $rise [lrange $range 0 1]]
+        if {$full eq ""} {
             puts "  $device: no tap within [lrange $range 0 1] takes out the leakage rise"
             continue
         }
+        set result [best_gain $char $cores $m3 $device $full]
+        set p $full
+        if {[lindex $result 1] > $target} {
+            # bisect between the weakest tap of the range and the full one
+            set low [lindex $range 0]
+            set high $full
+            set result [best_gain $char $cores $m3 $device $low]
+            set p $low
+            for {set i 0} {$i < 8 && [lindex $result 1] <= $target} {incr i} {
+                set middle [expr {($low + $high) / 2}]
+                set trial [best_gain $char $cores $m3 $device $middle]
+                if {[lindex $trial 1] <= $target} {
+                    set low $middle
+                    set p $middle
+                    set result $trial
+                } else {
+                    set high $middle
+                }
+            }
+        }
+        lassign $result best tc name
         lassign [curve $char $reference $m3 $best $device $p] temps_c vrefs taken currents
         lappend candidates [dict create device $device p $p gain $best tc_ppm $tc corner $name \
             threshold_c [cabin::predict::threshold $temps_c $taken $currents] \
@@ -523,28 +555,32 @@ proc cabin::size::bypass_candidates {char design corners temps offsets typical} 
     return $candidates
 }
 
+# The bypass that takes out most of the leakage rise, and the smaller worst box between two
+# that take out the same
 proc cabin::size::choose {candidates} {
     set best ""
     foreach candidate $candidates {
         if {[dict get $candidate device] eq "none"} {
             continue
         }
-        if {$best eq "" || [dict get $candidate tc_ppm] < [dict get $best tc_ppm]} {
-            set best $candidate
+        set take [expr {round([dict get $candidate take_v] * 1e6)}]
+        if {$best eq "" || $take > [lindex $best 0]
+                || ($take == [lindex $best 0] && [dict get $candidate tc_ppm] < [dict get [lindex $best 1] tc_ppm])} {
+            set best [list $take $candidate]
         }
     }
     if {$best eq ""} {
-        fail "no bypass reaches its threshold inside the range at the typical corner"
+        fail "no bypass device has a tap that takes out the leakage rise"
     }
-    return $best
+    return [lindex $best 1]
 }
 
-# Amplifier offset
+# Schematic
 
-# V(A) - V(B) over temperature from the design's schematic at each corner, with the
-# amplifier and mirrors as drawn. The prediction's ideal amplifier leaves it out, and it
-# tilts VREF by G times its change over the range.
-proc cabin::size::offsets {design corners temps root} {
+# V(A) - V(B) and VREF over temperature from the design's schematic at each corner, with the
+# amplifier and mirrors as drawn. The prediction's ideal amplifier leaves the offset out, and
+# it tilts VREF by G times its change over the range.
+proc cabin::size::schematic {design corners temps root} {
     set folder [file join $root build size]
     file mkdir $folder
     set cells [cabin::replace [file join $folder bandgap.spice] [cabin::netlist::bandgap $design]]
@@ -558,23 +594,60 @@ proc cabin::size::offsets {design corners temps root} {
     } \n]
     set low [lindex $temps 0]
     set high [lindex $temps end]
-    append body "\ndc temp $low $high 1\nlet offset = v(xdut.a) - v(xdut.b)\nwrdata offset.txt offset\n.endc\n.end\n"
+    append body "\ndc temp $low $high 1\nlet offset = v(xdut.a) - v(xdut.b)\nwrdata schematic.txt offset v(vref)\n.endc\n.end\n"
     set jobs {}
     dict for {name corner} $corners {
-        lappend jobs [list size_offset_$name [cabin::proof::deck $corner $cells $body \
-            "* amplifier offset over temperature at $name"]]
+        lappend jobs [list size_schematic_$name [cabin::proof::deck $corner $cells $body \
+            "* amplifier offset and VREF over temperature at $name"]]
     }
     cabin::ngspice::run_many $jobs -root $root
     set result {}
     dict for {name corner} $corners {
-        set path [file join [cabin::ngspice::folder size_offset_$name $root] offset.txt]
-        set rows [cabin::characterise::read_plain $path 2]
+        set path [file join [cabin::ngspice::folder size_schematic_$name $root] schematic.txt]
+        set rows [cabin::characterise::read_plain $path 3]
         if {[llength $rows] != $high - $low + 1} {
             fail "$path: [llength $rows] rows, expected [expr {$high - $low + 1}]"
         }
-        dict set result $name [concat {*}$rows]
+        set offset {}
+        set vref {}
+        foreach row $rows {
+            lassign $row temp a b
+            lappend offset $temp $a
+            lappend vref $temp $b
+        }
+        dict set result $name [dict create offset $offset vref $vref]
     }
     return $result
+}
+
+# Offset and residual of each corner: the prediction with the offset, for the design that was
+# simulated, against the schematic's VREF. The residual holds what the prediction leaves out
+# besides the offset, such as the mirror's output conductance, and is carried to the next pass.
+proc cabin::size::corrections {char design corners simulated} {
+    set m3 [dict get $design hbt M3]
+    set gain [expr {double([dict get $design resistor r2_units]) / [dict get $design resistor r1_units]}]
+    lassign [bypass_of $design] device p
+    set result {}
+    dict for {name corner} $corners {
+        set offset [dict get $simulated $name offset]
+        set temps [dict keys [dict get $simulated $name vref]]
+        set core [core $char $design $corner $temps [dict create offset $offset]]
+        lassign [curve $char $core $m3 $gain $device $p] temps_c vrefs
+        set residual {}
+        foreach temp $temps_c vref $vrefs {
+            lappend residual $temp [expr {[dict get $simulated $name vref $temp] - $vref}]
+        }
+        dict set result $name [dict create offset $offset residual $residual]
+    }
+    return $result
+}
+
+proc cabin::size::bypass_of {design} {
+    if {![dict exists $design bypass]} {
+        return {none 0}
+    }
+    return [list [dict get $design bypass device] \
+        [expr {double([dict get $design bypass tap_units]) / [dict get $design resistor r2_units]}]]
 }
 
 # Start-up overshoot
@@ -663,34 +736,58 @@ proc cabin::size::with_bypass {design device tap} {
     return $design
 }
 
-# Least whole tap of R2 that still takes out the leakage rise at the chosen counts
-proc cabin::size::whole_tap {char design corner temps offsets device p} {
-    set r1 [dict get $design resistor r1_units]
-    set r2 [dict get $design resistor r2_units]
-    set gain [expr {double($r2) / $r1}]
-    set m3 [dict get $design hbt M3]
-    set hot [lindex $temps end]
-    set rise [leakage_rise $char $design $corner $hot $gain $offsets]
-    set core [core $char $design $corner [list $hot] $offsets]
-    for {set tap [expr {max(1, int(floor($p * $r2)) - 1)}]} {$tap < $r2} {incr tap} {
-        if {[take $char $core $m3 $gain $device [expr {double($tap) / $r2}]] >= $rise} {
-            return $tap
-        }
-    }
-    fail "no tap of R2's $r2 units takes out the leakage rise of [format %.3f [expr {$rise * 1e3}]] mV"
+# Whole tap of R2 at or below P, so the bypass is never stronger than the one searched
+proc cabin::size::whole_tap {p r2} {
+    return [tap [expr {floor($p * $r2) / $r2}] $r2]
 }
 
-# One pass of the minimax: the candidates, the chosen bypass and the design with its counts
-proc cabin::size::pass {char design corners temps offsets typical r1_nominal} {
+# Best G of the chosen bypass at R1 counts about the nominal, as a line in ln(R1). The leg
+# current moves with R1, and with it the slope of VBE3, so G cannot be kept while R1 changes.
+proc cabin::size::gain_line {char design corners temps offsets choice nominal} {
+    variable r1_window
+    set device [dict get $choice device]
+    set m3 [dict get $design hbt M3]
+    set points {}
+    foreach scale [list [expr {1 - $r1_window}] 1.0 [expr {1 + $r1_window}]] {
+        set r1 [expr {$nominal * $scale}]
+        dict set design resistor r1_units $r1
+        set cores [cores $char $design $corners $temps $offsets $device]
+        lappend points [list [expr {log($r1)}] [lindex [best_gain $char $cores $m3 $device [dict get $choice p]] 0]]
+    }
+    lassign [lindex [cabin::fit::least_squares [lmap point $points {list 1.0 [lindex $point 0]}] \
+        [lmap point $points {lindex $point 1}]] 0] a b
+    return [list $a $b]
+}
+
+# One pass of the minimax: the candidates, the chosen bypass, and the counts and tap of the
+# least worst box among the nearest pairs, each with the least tap that does the bypass's work
+proc cabin::size::pass {char design corners temps offsets typical r1_nominal limit} {
+    variable pairs_tried
     dict set design resistor r1_units [expr {int(round($r1_nominal))}]
-    set candidates [bypass_candidates $char $design $corners $temps $offsets $typical]
+    set candidates [bypass_candidates $char $design $corners $temps $offsets $typical $limit]
     set choice [choose $candidates]
-    lassign [counts [dict get $choice gain] $r1_nominal] r1 r2
+    set line [gain_line $char $design $corners $temps $offsets $choice $r1_nominal]
+    set device [dict get $choice device]
+    set m3 [dict get $design hbt M3]
+    set best ""
+    foreach pair [lrange [counts $line $r1_nominal] 0 [expr {$pairs_tried - 1}]] {
+        lassign $pair r1 r2 error
+        dict set design resistor r1_units $r1
+        dict set design resistor r2_units $r2
+        set tap [expr {$device eq "none" ? 0 : [whole_tap [dict get $choice p] $r2]}]
+        set cores [cores $char $design $corners $temps $offsets $device]
+        set gain [expr {double($r2) / $r1}]
+        lassign [worst $char $cores $m3 $gain $device [expr {double($tap) / $r2}]] tc name
+        puts [format "  R2/R1 %d/%d (%.3f %% from the line), tap %d: worst %.2f ppm/C at %s" $r2 $r1 \
+            [expr {$error * 100}] $tap $tc $name]
+        if {$best eq "" || $tc < [lindex $best 0]} {
+            set best [list $tc $r1 $r2 $tap $error]
+        }
+    }
+    lassign $best tc r1 r2 tap error
     dict set design resistor r1_units $r1
     dict set design resistor r2_units $r2
-    set device [dict get $choice device]
-    set tap [whole_tap $char $design [dict get $corners $typical] $temps [dict_or $offsets $typical {}] \
-        $device [dict get $choice p]]
+    dict set choice gain [expr {[lindex $line 0] + [lindex $line 1] * log($r1)}]
     return [list $candidates $choice [with_bypass $design $device $tap]]
 }
 
@@ -698,13 +795,7 @@ proc cabin::size::pass {char design corners temps offsets typical r1_nominal} {
 proc cabin::size::evaluate {char design corners temps offsets} {
     set m3 [dict get $design hbt M3]
     set gain [expr {double([dict get $design resistor r2_units]) / [dict get $design resistor r1_units]}]
-    if {[dict exists $design bypass]} {
-        set device [dict get $design bypass device]
-        set p [expr {double([dict get $design bypass tap_units]) / [dict get $design resistor r2_units]}]
-    } else {
-        set device none
-        set p 0
-    }
+    lassign [bypass_of $design] device p
     set rows {}
     set cores {}
     foreach name [dict keys $corners] {
@@ -720,6 +811,7 @@ proc cabin::size::evaluate {char design corners temps offsets} {
 }
 
 proc cabin::size::run {options} {
+    variable passes
     variable unit_current_a
     variable search_step_c
     variable overshoot_vce_v
@@ -748,19 +840,34 @@ proc cabin::size::run {options} {
     dict set design resistor [dict create device [dict get $unit device] w_um [dict get $unit w_um] \
         l_um [dict get $unit l_um] r1_units 1 r2_units 1]
     set r1_nominal [expr {[dict get $array dvbe_v] / ($unit_current_a * [dict get $unit r0_ohm])}]
-    puts [format "array: N %d, K %d, M1 %d, M2 %d, M3 %d (%d of %d tried); %s unit %g x %g um" \
+    puts [format "array: N %d, K %d, M1 %d, M2 %d, M3 %d (%d arrays tried); %s unit %g x %g um" \
         [dict get $array N] [dict get $array K] [dict get $array M1] \
         [expr {[dict get $array N] * [dict get $array M1]}] [dict get $array M3] \
-        [dict get $array tried] [dict get $array tried] [dict get $unit device] \
+        [dict get $array tried] [dict get $unit device] \
         [dict get $unit w_um] [dict get $unit l_um]]
 
-    # minimax on the ideal amplifier, then again with the offset of the drawn one
+    # minimax on the ideal amplifier, then again, corrected by the schematic of the last
+    # design, until the counts and the tap stay as they are
     set temps [temperatures $spec $reference $search_step_c]
-    lassign [pass $char $design $corners $temps {} $typical $r1_nominal] first choice trial
-    report_candidates "ideal amplifier" $first
-    set offsets [offsets $trial $corners [temperatures $spec $reference 1] [dict get $options -root]]
-    lassign [pass $char $design $corners $temps $offsets $typical $r1_nominal] candidates choice design
-    report_candidates "amplifier offset from the schematic" $candidates
+    set limit [dict get $spec limits tc_ppm]
+    lassign [pass $char $design $corners $temps {} $typical $r1_nominal $limit] candidates choice trial
+    report_candidates "ideal amplifier" $candidates
+    set settled 0
+    for {set round 1} {$round <= $passes} {incr round} {
+        set simulated [schematic $trial $corners [temperatures $spec $reference 1] [dict get $options -root]]
+        set offsets [corrections $char $trial $corners $simulated]
+        lassign [pass $char $design $corners $temps $offsets $typical $r1_nominal $limit] candidates choice next
+        report_candidates "corrected by the schematic of [counts_text $trial]" $candidates
+        if {[counts_text $next] eq [counts_text $trial]} {
+            set settled 1
+            break
+        }
+        set trial $next
+    }
+    if {!$settled} {
+        fail "the counts still changed after $passes passes corrected by the schematic"
+    }
+    set design $next
 
     # the chosen design at 1 C
     lassign [evaluate $char $design $corners [temps_fine $spec] $offsets] rows cores
@@ -790,8 +897,16 @@ proc cabin::size::run {options} {
         overshoot_band_corner [lindex $banded 1] overshoot_band_temp_c [lindex $banded 2] \
         overshoot_vce_v $overshoot_vce_v]
     dict set design prediction $rows
-    dict set design offsets $offsets
+    dict set design corrections $offsets
     return $design
+}
+
+proc cabin::size::counts_text {design} {
+    set text "R2/R1 [dict get $design resistor r2_units]/[dict get $design resistor r1_units]"
+    if {[dict exists $design bypass]} {
+        append text ", tap [dict get $design bypass tap_units]"
+    }
+    return $text
 }
 
 proc cabin::size::temps_fine {spec} {
@@ -853,7 +968,7 @@ proc cabin::size::summary {design} {
     set resistor [dict get $design resistor]
     set lines {}
     lappend lines [format "core: N %d, K %d, M1 %d, M2 %d, M3 %d; R1 %d and R2 %d units of %s %g x %g um,\
-        G %.5f (%.3f %% from the searched %.5f)" [dict get $hbt N] [dict get $hbt K] [dict get $hbt M1] \
+        G %.5f (%.3f %% from the best G at that R1, %.5f)" [dict get $hbt N] [dict get $hbt K] [dict get $hbt M1] \
         [expr {[dict get $hbt N] * [dict get $hbt M1]}] [dict get $hbt M3] [dict get $resistor r1_units] \
         [dict get $resistor r2_units] [dict get $resistor device] [dict get $resistor w_um] \
         [dict get $resistor l_um] [dict get $sizing gain] [expr {[dict get $sizing ratio_error] * 100}] \
@@ -869,7 +984,7 @@ proc cabin::size::summary {design} {
     lappend lines [format "matching: HBT %.2f mV, resistors %.2f mV, %.2f mV left for the MOS devices of %.1f mV" \
         [dict get $sizing hbt_sigma_mv] [dict get $sizing resistor_sigma_mv] \
         [dict get $sizing mos_sigma_allowed_mv] [dict get $sizing sigma_design_mv]]
-    lappend lines "predicted at 1 C steps, amplifier offset from the schematic:"
+    lappend lines "predicted at 1 C steps, corrected by the schematic of the chosen design:"
     set worst ""
     dict for {name row} [dict get $design prediction] {
         lappend lines [format "  %-28s VREF %.5f V  box %.3f mV  %6.2f ppm/C  bypass %.2f nA at 125 C,\

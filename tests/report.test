@@ -1,0 +1,62 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require cabin
+cd $root
+configure -tmpdir [file join $root build tests]
+
+proc failure {script} {
+    try {
+        uplevel 1 $script
+    } trap {CABIN REPORT} {message} {
+        return $message
+    }
+    return passed
+}
+
+test report-values {the spec table is read by row and corner} -body {
+    set values [cabin::report::values tests/cases/report_values.csv]
+    list [dict get $values {tc_box slow_cold}] [dict get $values {mc_sigma {tt, sigma of 40 samples}}] \
+        [dict size $values]
+} -result {{14.236 layout} {3.87 layout} 4}
+
+test report-values-garbled {a value that is not a number fails with its line} -body {
+    failure {cabin::report::values tests/cases/report_values_garbled.csv}
+} -result {tests/cases/report_values_garbled.csv: line 2: '10.3O54' is not a number}
+
+test report-values-short {a line with a field missing fails} -body {
+    failure {cabin::report::values tests/cases/report_values_short.csv}
+} -result {tests/cases/report_values_short.csv: line 2: 4 fields, expected 5}
+
+test report-values-missing {a missing table fails} -body {
+    failure {cabin::report::values tests/cases/no_such_values.csv}
+} -result {tests/cases/no_such_values.csv: missing; run the sign-off first}
+
+test report-compare-order {the worst predicted and simulated corners in either order} -body {
+    set prediction [dict create a {tc_ppm 30} b {tc_ppm 20}]
+    set simulated [dict create a {25 layout} b {31 layout}]
+    set one [cabin::report::compare $prediction $simulated]
+    set reversed [dict create b {tc_ppm 20} a {tc_ppm 30}]
+    set two [cabin::report::compare $reversed $simulated]
+    list [dict get $one worst_predicted] [dict get $one worst_simulated] \
+        [dict get $two worst_predicted] [dict get $two worst_simulated]
+} -result {{a 30} {b 31} {a 30} {b 31}}
+
+test report-compare-missing {a predicted corner without a simulated value fails} -body {
+    failure {cabin::report::compare [dict create a {tc_ppm 30}] {}}
+} -result {no simulated box TC at a}
+
+test report-no-netlist {the crossings need the extracted netlist} -body {
+    failure {cabin::report::crossings {x {}} tests/cases/no_such_netlist.spice [temporaryDirectory]}
+} -result {tests/cases/no_such_netlist.spice: no extracted netlist; run the sign-off first}
+
+test report-agree {a bench figure a factor of two off its own table fails} -body {
+    set table {{-40 1.000} {27 1.001} {125 1.0016}}
+    set box [expr {0.0016 / (1.001 * 165) * 1e6}]
+    list [format %.3f [cabin::report::agree $box $table x]] \
+        [failure {cabin::report::agree [expr {2 * $box}] $table x}]
+} -result {9.687 {x: the bench prints 19.375 ppm/C, its table gives 9.687 ppm/C}}
+
+cleanupTests

@@ -4,7 +4,7 @@ We draw the whole `bandgap` block from the design JSON with the SG13_dev PCells.
 
 ```
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bandgap.py \
-    -rd design=spec/bandgap.start.json -rd out=build/gds/bandgap.gds
+    -rd design=tests/cases/bandgap.start.json -rd out=build/gds/bandgap.gds
 ```
 
 ## Floorplan
