@@ -35,13 +35,15 @@ Findings of the first review
      - The flattest VREF of this kit is about 1.04 V, so 35 ppm/C is a 6 mV box, and a G set on
        the typical curve misses at the crossing of hbt wcs with res bcs.
      - high
-     - Partly built. The tool predicts VREF(T) at any corner from its own sweeps and fits
-       (``bin/cabin predict``), and the prediction lands within 0.05 % of ngspice in VREF and
-       within a factor of 1.36 in box TC on the starting design. R2/R1 is still 41/10 units,
-       set by hand on the typical curve, and the tc_box row still misses at the rising
-       crossing. The minimax sizing of G on the worst corner is not built yet.
-     - tc bench at the six locked corners and our own corner (tc_box row);
-       ``tests/proof.test`` (prediction against ngspice at tt, printed at both crossings).
+     - Built. ``bin/cabin size`` chooses G by the least worst box over the six locked
+       corners, our own fast_cold and the two unlocked crossings of ``spec/crossings.toml``,
+       with the prediction corrected by the schematic of the design itself (the amplifier's
+       offset and what is left of VREF against ngspice). R2/R1 is 92/22 units, 0.024 % from
+       the best G at that R1. The worst box of the extracted block is 32.38 ppm/C at
+       fast_devices_slow_passives, and 33.51 ppm/C at the falling unlocked crossing.
+     - tc bench at every sign-off corner (tc_box row); ``bin/cabin report`` in ``make test``
+       (prediction beside the extracted block at every corner, tc bench on the extracted
+       netlist at the crossings); ``tests/size.test``.
    * - DR3
      - At 60 dB of loop gain the line regulation is 2.9 mV/V and PSRR at 1 kHz is only 0.6 dB
        above its row.
@@ -85,8 +87,13 @@ Findings of the first review
      - An npn13G2 in split bypass is a VBE multiplier across R2 whose VCE passes 1.2 V when
        leg C overshoots at -40 C.
      - medium
-     - Not built yet: there is no bypass branch.
-     - vce_startup row at every corner (it covers Q1 to Q3 today).
+     - The bypass HBT is built. Every bench's vce_max_v now includes V(VREF) - V(C), its VCE.
+       The sizing writes the largest leg C overshoot that keeps I x R2 below 1.1 V into the
+       design for the start-up sizing: 1.90 times at 125 C (crossing_rising), 2.38 times from
+       27 C to 50 C. With the small tap that the minimax leaves (p = 0.29) the clamp lies
+       far above 1.1 V, so the hot end, where I x R2 is largest, is the tightest.
+     - vce rows of every bench at every corner; ``size-overshoot-bypass`` (overshoot against
+       the prediction's leg C). The start-up current limit itself: not covered yet.
 
 Cases of the second review
 --------------------------
@@ -113,11 +120,11 @@ Cases of the second review
        needs p near 0.57, and the hv nFET's threshold spread makes the two crossing boxes sum
        to about 15 mV.
      - high
-     - Not built yet. The rule for the bypass part: choose the device and p on the worst
-       corner with the measured I-V, and where an npn13G2 is used at p below 0.7, limit leg
-       C's start-up current so that I x R2 stays below 1.1 V at every corner, judged by the
-       vce_startup row.
-     - Not covered yet (pending row ``cabin:equations:bypass_threshold``).
+     - Built as the plan asks, with the outcome that the corners allow only a small bypass
+       (see DR8). Both devices are evaluated with their own I-V at every corner, and the
+       npn13G2 is chosen at p = 27/92 = 0.29. The start-up bound of I x R2 below 1.1 V is
+       in the design for the next step.
+     - ``size-choose-order``, ``size-overshoot-bypass``; vce rows at every corner.
 
 Findings after the first whole block
 ------------------------------------
@@ -136,39 +143,47 @@ Findings after the first whole block
        1.5 mV at tt takes 2.1 mV off the hot end at the falling crossing and 1.0 mV at the
        rising one, and the worst box grows.
      - high
-     - Partly built. Both candidates are swept at every hbt and MOS corner, and the prediction
-       takes the bypass current of each corner from that corner's own sweep with R2 at the
-       corner's resistance. The swept npn13G2 current at bcs and wcs is 1.257 and 0.743 times
-       the typical one, the kit's IS factors, and the hv nFET spreads 7.9-fold from ss to ff.
-       G, p and the device are not yet chosen together by minimax, because the sizing is the
-       next step.
-     - ``predict-leg-c-npn13G2`` and ``predict-leg-c-sg13_hv_nmos`` (leg C with a bypass,
-       prediction against ngspice at 85 C and 125 C), ``fit-bypass-is-factor``. The minimax
-       and the tc bench with a bypass: not covered yet.
+     - Built, and the effect is larger here than the review's model put it. Taking out the
+       whole leakage rise at tt (0.91 mV at 125 C) costs 1.8 ppm/C on the worst box with the
+       npn13G2 and 8 ppm/C with the hv nFET, and any bypass only widens the worst box, so the
+       least worst box alone would always choose none. The sizing therefore takes out as much
+       of the leakage rise as keeps the worst predicted box 2.5 ppm/C below the row, the
+       room that the extracted block needed beyond the prediction. For this array that is the
+       weakest tap searched: p = 0.29, 0.10 mV off the hot end at tt, 0.14 nA at 125 C, and
+       the threshold (1 % of leg C) lies above 125 C. The design without a bypass is printed
+       beside it (32.53 ppm/C predicted against 33.13 ppm/C for the chosen design, whose
+       R2/R1 pair costs most of the difference).
+     - ``bin/cabin size`` output; tc bench at every corner; ``bin/cabin report``;
+       ``predict-leg-c-npn13G2``, ``predict-leg-c-sg13_hv_nmos``, ``fit-bypass-is-factor``.
    * - DR9
      - R2/R1 of the first block is 41/10 = 4.100, 0.64 % above 4.074, and 41 units give the
        tap only two settings near p = 0.57.
      - high
-     - Not built yet in the design. The characterisation now sweeps the 1 um by 15.5 um
-       rppd unit beside the 0.5 um by 20 um one. Its mismatch sigma over 300 seeds is
-       0.448 % against 0.640 %, and its R(T) fit is ready for the sizing.
-     - tc_box and mc_sigma rows once the counts change. Not covered yet.
+     - Built. The sizing picks the 1 um by 15.5 um rppd unit, the smaller one whose
+       resistor term stays within 0.5 mV, and counts of 22 and 92 units, so p moves in steps
+       of 1/92. The resistor term is 0.48 mV. Both planted faults of the core (emitter
+       ratio 1, R1 a fifth short) are caught by the tc_box row.
+     - tc_box and mc_sigma rows; faults ``emitter_ratio_one`` and ``ptat_resistor_short``;
+       ``size-counts-inside``, ``size-counts-outside``.
    * - DR10
      - A 40-seed split of the Monte Carlo sigma by device group added up to less than the
        whole, because a 40-sample sigma carries about 11 % standard error.
      - medium
      - The tool measures the per-instance VBE sigma itself over 300 fixed seeds: 2.70 mV
-       with a standard error of 0.11 mV at 100 nA. A second run of 200 instances at one seed
-       agrees within 20 %. The tool's predicted sigma of VREF is not built yet.
-     - ``fit-vbe-sigma-hand``, ``fit-matching-second``; mc_sigma row. The predicted sigma
-       against a few hundred seeds: not covered yet.
+       with a standard error of 0.11 mV at 100 nA. The sizing predicts the HBT and resistor
+       terms from it (2.66 mV and 0.48 mV for the sized block) and leaves 1.89 mV of the
+       3.3 mV design target to the MOS devices, which the next step sizes. ``bin/cabin
+       matching`` splits the sigma by device group on the extracted block, outside CI.
+     - ``fit-vbe-sigma-hand``, ``fit-matching-second``, ``size-hbt-term`` (against the
+       2.81 mV measured on the first block); mc_sigma row; ``make matching``.
    * - DR11
      - I x R2 is 0.45 V at 27 C, not 0.35 V, so the bypass clamp sits at 1.16 V and the start-up
        bound allows only a 2.5-fold overshoot of leg C there.
      - low
-     - Text corrected in the plan. There is no bypass branch yet, so no clamp exists in the
-       design.
-     - vce_startup row at every corner. Not covered yet for a bypass.
+     - The sizing finds the bound over every corner and temperature and writes it into the
+       design: 2.38 times from 27 C to 50 C. With the small tap of this design the hot end is
+       tighter (1.90 times at 125 C), because the bypass clamp only acts far above 1.1 V.
+     - vce_startup row at every corner; ``size-overshoot-plain``, ``size-overshoot-bypass``.
    * - DR12
      - The startup bench's DC sweep of VDD from 0 V walked a false path at three corners and
        ended up to 2.8 mV off the operating point.

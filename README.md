@@ -15,31 +15,38 @@ The core mirrors one PMOS gate line (PG) into three legs. Leg A feeds K unit cur
 (N x M1 instances), and leg C feeds one unit through R2 into Q3 (M3 instances), so that
 VREF = VBE3 + I R2. A two-stage error amplifier (PMOS input pair with an NMOS mirror load,
 then an NMOS common-source stage that sinks the current of the diode-connected P0) forces
-V(A) = V(B). A start-up circuit pulls PG down while node A is low. Every HBT is a single-emitter
+V(A) = V(B). A split bypass npn13G2 (collector on VREF, emitter on node C, base on a tap of R2)
+steals some of leg C's current at the hot end, where the arrays' collector-substrate leakage
+lifts VREF. A start-up circuit pulls PG down while node A is low. Every HBT is a single-emitter
 instance, repeated rather than multiplied, because the kit's mismatch model gives each instance
 one area factor. The design notes and the review table are in `doc/`.
 
-The block is still at its starting sizes (`spec/bandgap.start.json`). The tool already
-characterises the kit's devices with its own ngspice sweeps and predicts VREF(T) of a design at
-any corner from those fits (`doc/equations.md`). The sizing by that prediction, the bypass
-branch and the amplifier sizing come next, and `signoff/pending` lists what is still open.
+`cabin size` sizes the core and the bypass branch from the specification and the tool's own
+characterisation of the kit (`doc/equations.md`, "Sizing"). The amplifier, mirrors, start-up
+circuit and compensation are still at hand-picked sizes (`spec/amplifier.json`), which the
+sizing copies into the design, and `signoff/pending` lists what is still open. The starting
+design of the first whole block is kept as a test case (`tests/cases/bandgap.start.json`).
 
 | Command | Reads | Writes |
 |---|---|---|
 | `cabin characterise` | spec | `build/char/`: sweep tables (CSV) and `fits.json`, with each fit's residual printed |
 | `cabin fit` | `build/char/` tables | `build/char/fits.json` again, without new sweeps |
 | `cabin predict -design D -corner C` | design, `build/char/`, corners of `signoff/bandgap.toml` | `build/predict/C.json`: VREF(T), box TC and the model-window flags |
+| `cabin size` | spec, `build/char/`, corners of `signoff/bandgap.toml` and `spec/crossings.toml`, `spec/amplifier.json` | `build/design/bandgap.json`: array, resistor counts, G, bypass tap and device, predicted box TC at every corner, matching terms, the leg C overshoot bound |
 | `cabin proof` | design, `cells/bandgap.spice`, `build/char/` | prediction against ngspice on the schematic, and self-heating |
+| `cabin report` | `build/design/bandgap.json`, the sign-off's `spec/values.csv` and extracted netlist | predicted box TC beside the extracted block's at every corner, with the tc bench run on the extracted netlist at the two crossings of `spec/crossings.toml` |
 | `cabin matching` | netlist extracted by signoff, sizing terms of `build/design/bandgap.json` | `build/matching/split.json`: VREF sigma over 200 seeds for each device group, against the predicted terms |
 | `cabin netlist` | design | `cells/bandgap.spice` |
 | `cabin layout` | design | `build/gds/bandgap.gds` |
 
 ## Set-up
 
-    make          # characterisation, netlist and layout from spec/bandgap.yaml and the design
+    make          # characterisation, sizing, netlist and layout from spec/bandgap.yaml
     make proof    # the prediction against ngspice on the schematic
     make test     # make, then signoff run signoff/bandgap.toml, the box TC recomputed
-                  # from the tc bench's table at tt, and the unit tests
+                  # from the tc bench's table at tt, the prediction against the extracted
+                  # block, and the unit tests
+    make matching # VREF sigma by device group over 200 seeds on the extracted block (not in CI)
 
 `make test` ends with the unit tests' line "N passed, N failed" (pytest runs just before
 them). `.ci/run` installs or checks every tool and runs `make test` with an empty HOME.
@@ -64,7 +71,7 @@ SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on
 | Path | Contents |
 |---|---|
 | `bin/cabin`, `lib/cabin/` | the tool |
-| `spec/` | the specification and the starting design |
+| `spec/` | the specification, the two unlocked crossings, and the amplifier sizes picked by hand |
 | `cells/` | generated SPICE schematic (committed; the first line says so) |
 | `layout/` | KLayout Python glue |
 | `benches/` | ngspice decks that signoff runs |

@@ -4,9 +4,9 @@ The sizing tool does not take device constants from the kit's model cards. It sw
 devices itself (`bin/cabin characterise`), fits the bandgap equations of "Silicon-Germanium
 Devices and Circuits for High Temperature Applications" (section 4.2, eq. (7) and (8)) to the
 sweeps, and predicts VREF(T) of a design at any corner from those fits (`bin/cabin predict`).
-The next step sizes N, K, M1 to M3, R1, R2 and the bypass branch by minimising that prediction
-over the corners. The figures on this page are from the `make test` run of the commit that
-added it, on 8 cores, unless a row names another run.
+`bin/cabin size` then sizes N, K, M1 to M3, R1, R2 and the bypass branch from that
+prediction. The figures on this page are from the `make test` run of the commit that last
+changed them, on 8 cores, unless a row names another run.
 
 ## Sweeps
 
@@ -101,6 +101,63 @@ amplifier's systematic offset, which the prediction does not carry. On the schem
 V(A) - V(B) is 43 uV at -40 C and 125 uV at 125 C, and the simulated I R1 lies 61 uV and
 118 uV below the predicted one there. G times that difference tilts VREF by about 0.23 mV
 over the range.
+
+## Sizing
+
+The array comes first, from the matching budget. With s the measured per-instance VBE sigma,
+
+sigma_HBT = s sqrt(1/M3 + Ge^2 (1/M1 + 1/M2)),   Ge = G + n VT / dVBE,
+
+where Ge is the gain from a VBE error of Q1 or Q2 to VREF (R2/R1, and the leg current through
+VBE3). On the first block's array this gives 2.79 mV against the 2.81 mV measured over 200
+seeds. The resistor term is s_R sqrt((I R2 + n VT)^2 / n1 + (I R2)^2 / n2) for n1 and n2 units of
+relative sigma s_R. The search runs over N, K, M1 and M3 (142457 arrays), keeps every instance
+inside the sweeps from -40 C to 125 C, the nominal supply current within 37 uA and Q2's leakage
+at 125 C within 1.5 % of leg B, and takes the smallest area. The MOS devices are charged the
+gate area that the first block's MOS term (2.76 mV on 1712 um2) needs for what the HBTs and
+resistors leave of 3.3 mV. The result is N = 3, K = 16, M1 = 31, M2 = 93, M3 = 8 with units of
+rppd 1 um by 15.5 um: 2.66 mV from the HBTs, 0.48 mV from the resistors, and 1.89 mV left for
+the MOS devices.
+
+G, the tap and the bypass device are searched next, on a 5 C grid, over the sign-off corners
+and the two crossings of `spec/crossings.toml` (ff devices with hbt wcs and res bcs at 3.6 V,
+and ss devices with hbt bcs and res wcs at 2.7 V). For each device, the tap is the strongest
+that takes out no more than the rise that the leakage puts on VREF at the hot end of the
+typical corner (0.91 mV at 125 C) while the worst predicted box stays 2.5 ppm/C below the
+row, and G is the golden-section minimum of the worst box for that tap. R1's count is kept
+within 30 % of the one that gives 1 uA, because moving R1 moves the leg current and with it
+the slope of VBE3, so the best G is fitted as a line in ln(R1) and each count is paired with
+the R2 count nearest that line. Pairs within 0.1 % are tried and the least worst box wins.
+
+The prediction leaves out the amplifier, whose systematic offset V(A) - V(B) grows from 44 uV
+at -40 C to 131 uV at 125 C on the sized schematic at tt, and tilts VREF by G times that change. So after the first
+search the tool simulates the schematic of the chosen design over temperature at every corner,
+carries the simulated offset into the leg current and the rest of the difference as a residual
+of VREF, and searches again, until the counts and the tap stay the same (two corrected passes
+here). The chosen design is then evaluated at 1 C steps:
+
+| Corner | box TC predicted (ppm/C) | extracted block (ppm/C) |
+|---|---|---|
+| tt | 9.18 | 9.42 |
+| slow_cold | 14.54 | 14.24 |
+| fast_hot | 17.10 | 17.44 |
+| fast_hot_low | 18.39 | 18.74 |
+| slow_devices_fast_passives | 31.75 | 31.32 |
+| fast_devices_slow_passives | 32.02 | 32.38 |
+| fast_cold | 18.39 | 18.74 |
+| crossing_rising | 32.22 | 31.80 |
+| crossing_falling | 33.13 | 33.51 |
+
+R2/R1 is 92/22 (4.1818, 0.024 % from the best G at R1 = 22) and the bypass npn13G2 sits 27
+units above node C (p = 0.29). The extracted figures are the sign-off's tc_box values, and at
+the two crossings the tc bench run by `bin/cabin report` on the extracted netlist. The bypass
+of this design is small, because every bypass widens the crossings (DR8 in the design review):
+it takes 0.10 mV off the hot end at tt, and without it the worst box would be 32.53 ppm/C
+predicted.
+
+The sizing also writes the largest leg C overshoot that keeps I x R2 below 1.1 V at every corner
+and temperature, for the start-up sizing: 1.90 times, at 125 C, and 2.38 times from 27 C to
+50 C.
 
 ## Self-heating
 
