@@ -63,18 +63,18 @@ test matching-quadrature-order {the sum does not depend on which group is larges
 
 # Decks
 
-test matching-deck {the MOS group's deck has its seed, the kit sections, the bias and the netlist} -body {
+test matching-deck {the MOS group's deck has its seed, the kit sections, the sign-off's tolerance, the bias and the netlist} -body {
     set netlist [file join $cases standin_bandgap.spice]
     set body [cabin::proof::bench_body benches/mc.sp]
     set deck [cabin::matching::deck mos 17 $netlist $body]
     set lines [split $deck \n]
-    list [string equal [lrange $lines 1 8] [list ".option seed=17" \
+    list [string equal [lrange $lines 1 9] [list ".option seed=17" \
             ".lib [file join $models cornerMOShv.lib] mos_tt_mismatch" \
             ".lib [file join $models cornerRES.lib] res_typ" \
             ".lib [file join $models cornerCAP.lib] cap_typ" \
             ".lib [file join $models cornerHBT.lib] hbt_typ" \
-            ".temp 27" ".param vdd=3.3" ".include $netlist"]] \
-        [string equal [join [lrange $lines 9 end] \n] $body] \
+            ".option reltol=1e-4" ".temp 27" ".param vdd=3.3" ".include $netlist"]] \
+        [string equal [join [lrange $lines 10 end] \n] $body] \
         [regexp {echo "vref_mv = } $deck]
 } -result {1 1 1}
 

@@ -119,4 +119,11 @@ test ngspice-16 {a missing ngspice raises} -setup {
     unset -nocomplain ::auto_execs(ngspice)
 } -result {{CABIN NGSPICE} {ngspice not found on PATH}}
 
+test ngspice-options-signoff {our decks solve to the options of the sign-off's [spice] table} -body {
+    set text [cabin::slurp signoff/bandgap.toml]
+    regexp -line {^\[spice\]\s*\n\s*options\s*=\s*"([^"]*)"} $text -> options
+    list $options [string match "*\n.option $options\n*" \
+        [cabin::ngspice::deck {process tt res typ cap typ hbt typ temp 27 vdd 3.3} cells.spice "" title]]
+} -result [list $cabin::ngspice::options 1]
+
 cleanupTests

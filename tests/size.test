@@ -159,9 +159,14 @@ test size-overshoot-order {the least overshoot is found in either order of the c
 
 # Design file
 
-test size-json {objects, arrays of numbers and empty values} -body {
-    cabin::size::json {hbt {N 3 K 16} offsets {-40 1e-5 27 2e-5} threshold_c {} device npn13G2}
-} -match regexp -result {^\{\s*"hbt"\s*:\s*\{\s*"N"\s*:\s*3,\s*"K"\s*:\s*16\s*\},\s*"offsets"\s*:\s*\[-40,1e-5,27,2e-5\],\s*"threshold_c"\s*:\s*null,\s*"device"\s*:\s*"npn13G2"\s*\}$}
+test size-json {objects, arrays of numbers, text of several words and empty values} -body {
+    cabin::size::json {hbt {N 3 K 16} corrections {tt {offset {-40 1e-5 27 2e-5}}} threshold_c {}
+        about {Sized by the tool} device npn13G2}
+} -match regexp -result {^\{\s*"hbt"\s*:\s*\{\s*"N"\s*:\s*3,\s*"K"\s*:\s*16\s*\},\s*"corrections"\s*:\s*\{\s*"tt"\s*:\s*\{\s*"offset"\s*:\s*\[-40,1e-5,27,2e-5\]\s*\}\s*\},\s*"threshold_c"\s*:\s*null,\s*"about"\s*:\s*"Sized by the tool",\s*"device"\s*:\s*"npn13G2"\s*\}$}
+
+test size-json-about {the design's about line stays one string however many words it has} -body {
+    regexp {"about"\s*:\s*"Sized by bin/cabin size[^"]*"} [cabin::slurp build/design/bandgap.json]
+} -result 1
 
 test size-missing-char {a missing characterisation fails before anything is sized} -body {
     set options [dict create -spec spec/bandgap.yaml -char [file join [temporaryDirectory] nowhere] \

@@ -22,6 +22,16 @@ def run(*args):
                           capture_output=True, text=True)
 
 
+def assert_refused(result, path, reason):
+    """Exit 2, nothing on stdout, and one line on stderr naming the file and the reason."""
+    assert result.returncode == 2
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert str(path) in lines[0]
+    assert reason in lines[0]
+
+
 def assert_hand_value(compute, path):
     temps, vrefs = box_tc.read_table(path)
     tc_ppm = compute(temps, vrefs)
@@ -101,12 +111,7 @@ def test_just_under_the_limit_passes():
 def test_bad_table_exits_2(name, reason):
     path = CASES / name
     result = run(path, "--limit", 35)
-    assert result.returncode == 2
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1
-    assert str(path) in lines[0]
-    assert reason in lines[0]
+    assert_refused(result, path, reason)
 
 
 def test_bad_table_raises_from_the_functions():
@@ -166,9 +171,4 @@ def test_values_duplicated_consistent_row():
 def test_bad_values_exits_2(name, corner, reason):
     path = CASES / name
     result = run(CASES / "box_tc_rising.txt", "--values", path, "--corner", corner)
-    assert result.returncode == 2
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1
-    assert str(path) in lines[0]
-    assert reason in lines[0]
+    assert_refused(result, path, reason)

@@ -70,11 +70,9 @@ proc cabin::matching::deck {group seed netlist body} {
     variable groups
     variable temp_c
     variable vdd_v
-    set lines [list "* mc bench on [file tail $netlist], $group mismatch, seed $seed"]
-    lappend lines ".option seed=$seed"
-    lappend lines {*}[cabin::corners::libraries [dict get $groups $group]]
-    lappend lines ".temp $temp_c" ".param vdd=$vdd_v" ".include [file normalize $netlist]"
-    return "[join $lines \n]\n$body"
+    set corner [dict merge [dict get $groups $group] [dict create temp $temp_c vdd $vdd_v]]
+    return [cabin::ngspice::deck $corner $netlist $body \
+        "* mc bench on [file tail $netlist], $group mismatch, seed $seed" $seed]
 }
 
 proc cabin::matching::vref {result folder} {

@@ -17,6 +17,23 @@ namespace eval cabin::ngspice {
 
     variable outcome
     variable finished 0
+
+    # The options of the sign-off's [spice] table, so that our own runs of its benches solve
+    # to the same tolerance
+    variable options {reltol=1e-4}
+}
+
+# A bench deck at a corner on CELLS, with the kit's corner sections and a fixed seed where given
+proc cabin::ngspice::deck {corner cells body title {seed ""}} {
+    variable options
+    set lines [list $title]
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines {*}[cabin::corners::libraries $corner] ".option $options"
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    lappend lines ".include [file normalize $cells]"
+    return "[join $lines \n]\n$body"
 }
 
 proc cabin::ngspice::fail {message} {

@@ -255,48 +255,74 @@ proc cabin::predict::interpolate {table point what} {
     return $result
 }
 
+# Swept I-V of a bypass device at a corner: the npn13G2 at its hbt section, the nFET at its MOS one
+proc cabin::predict::device_table {char device corner} {
+    if {$device eq "npn13G2"} {
+        return [bypass_table $char npn [dict get $corner hbt]]
+    }
+    return [bypass_table $char nmos [dict get $corner process]]
+}
+
 # Leg C: VREF, bypass currents and VCE of the bypass HBT for leg current I
 proc cabin::predict::leg_c {char design corner temp_c current r2} {
     set m3 [dict get $design hbt M3]
-    set corner_hbt [dict get $corner hbt]
     if {![dict exists $design bypass]} {
-        set q3 [instance $char $corner_hbt [expr {$current / $m3}] $temp_c]
+        set q3 [instance $char [dict get $corner hbt] [expr {$current / $m3}] $temp_c]
         return [dict create vref [expr {$current * $r2 + [dict get $q3 vbe]}] q3 $q3 \
             bypass_a 0.0]
     }
-
     set bypass [dict get $design bypass]
-    set p [expr {double([dict get $bypass tap_units]) / [dict get $design resistor r2_units]}]
-    set count [dict get $bypass count]
     set device [dict get $bypass device]
-    if {$device eq [dict get $design hbt device]} {
-        set table [bypass_table $char npn $corner_hbt]
-    } else {
-        set table [bypass_table $char nmos [dict get $corner process]]
+    set p [expr {double([dict get $bypass tap_units]) / [dict get $design resistor r2_units]}]
+    return [solve_leg $char $corner [device_table $char $device $corner] $device \
+        [dict get $bypass count] $p $r2 $m3 $temp_c $current]
+}
+
+# Leg C with COUNT bypass devices at tap fraction P. The current X in R2's lower part, between
+# the tap and node C, comes from the fixed point X = I - (base + collector + substrate), which
+# contracts while the bypass is a small part of the leg, and else from a bisection between
+# the lowest swept VCE or VDS and the whole leg.
+proc cabin::predict::solve_leg {char corner table device count p r2 m3 temp_c current} {
+    set corner_hbt [dict get $corner hbt]
+    set vc [dict get [instance $char $corner_hbt [expr {$current / $m3}] $temp_c] vbe]
+
+    set x $current
+    set settled 0
+    for {set i 0} {$i < 40} {incr i} {
+        set branch [bypass_branch $table $device $x $p $r2 $count $temp_c $vc]
+        set next [expr {$current - [dict get $branch total] + $x}]
+        if {!($next > 0)} {
+            break
+        }
+        if {abs($next - $x) < 1e-9 * $current} {
+            set x $next
+            set settled 1
+            break
+        }
+        set x $next
     }
 
-    # Current in the lower part of R2, between the tap and node C, from the lowest swept VCE
-    # or VDS up
-    set q3 [instance $char $corner_hbt [expr {$current / $m3}] $temp_c]
-    set low [expr {[lindex $table 0 0 0] / $r2}]
-    set high $current
-    set branch [bypass_branch $table $device $design $low $p $r2 $count $temp_c [dict get $q3 vbe]]
-    if {[dict get $branch total] > $current} {
-        fail "the bypass takes the leg below the characterised VCE or VDS of\
-            [lindex $table 0 0 0] V at $temp_c C"
-    }
-    for {set i 0} {$i < 60} {incr i} {
-        set x [expr {($low + $high) / 2}]
-        set branch [bypass_branch $table $device $design $x $p $r2 $count $temp_c \
-            [dict get $q3 vbe]]
+    if {!$settled} {
+        set low [expr {[lindex $table 0 0 0] / $r2}]
+        set high $current
+        set branch [bypass_branch $table $device $low $p $r2 $count $temp_c $vc]
         if {[dict get $branch total] > $current} {
-            set high $x
-        } else {
-            set low $x
+            fail "the bypass takes the leg below the characterised VCE or VDS of\
+                [lindex $table 0 0 0] V at $temp_c C"
         }
+        for {set i 0} {$i < 60} {incr i} {
+            set x [expr {($low + $high) / 2}]
+            set branch [bypass_branch $table $device $x $p $r2 $count $temp_c $vc]
+            if {[dict get $branch total] > $current} {
+                set high $x
+            } else {
+                set low $x
+            }
+        }
+        set x [expr {($low + $high) / 2}]
     }
-    set x [expr {($low + $high) / 2}]
-    set branch [bypass_branch $table $device $design $x $p $r2 $count $temp_c [dict get $q3 vbe]]
+
+    set branch [bypass_branch $table $device $x $p $r2 $count $temp_c $vc]
     set q3 [instance $char $corner_hbt \
         [expr {($current - [dict get $branch substrate]) / $m3}] $temp_c]
     set vce [expr {$x * $r2 + [dict get $branch base] * (1 - $p) * $r2}]
@@ -304,9 +330,9 @@ proc cabin::predict::leg_c {char design corner temp_c current r2} {
         bypass_a [dict get $branch collector] bypass_vbe [expr {$x * $p * $r2}] bypass_vce $vce]
 }
 
-proc cabin::predict::bypass_branch {table device design x p r2 count temp_c vc} {
+proc cabin::predict::bypass_branch {table device x p r2 count temp_c vc} {
     set control [expr {$x * $p * $r2}]
-    if {$device eq [dict get $design hbt device]} {
+    if {$device eq "npn13G2"} {
         set base 0.0
         for {set i 0} {$i < 4} {incr i} {
             set vce [expr {$x * $r2 + $base * (1 - $p) * $r2}]

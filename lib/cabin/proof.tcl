@@ -62,14 +62,6 @@ proc cabin::proof::meets {row} {
         [expr {[dict get $row tc_ratio] <= $tc_ratio}]]
 }
 
-proc cabin::proof::deck {corner cells body title} {
-    set lines [list $title {*}[cabin::corners::libraries $corner]]
-    lappend lines ".option reltol=1e-4"
-    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    lappend lines ".include [file normalize $cells]"
-    return "[join $lines \n]\n$body"
-}
-
 proc cabin::proof::bench_body {path} {
     if {![file isfile $path]} {
         fail "$path: no bench"
@@ -123,10 +115,10 @@ proc cabin::proof::run {args} {
         if {![dict exists $all $name]} {
             fail "no corner $name in [dict get $options -config]"
         }
-        lappend jobs [list proof_tc_$name [deck [dict get $all $name] $cells $body \
+        lappend jobs [list proof_tc_$name [cabin::ngspice::deck [dict get $all $name] $cells $body \
             "* tc bench on the schematic at $name"]]
     }
-    lappend jobs [list proof_heating [deck [dict get $all tt] $cells [heating_body] \
+    lappend jobs [list proof_heating [cabin::ngspice::deck [dict get $all tt] $cells [heating_body] \
         "* self-heating at the operating point, tt"]]
     set results [cabin::ngspice::run_many $jobs -root [dict get $options -root]]
 

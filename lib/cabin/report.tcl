@@ -58,7 +58,7 @@ proc cabin::report::crossings {corners netlist root} {
     set body [cabin::proof::bench_body [file join $::cabin::root benches tc.sp]]
     set jobs {}
     dict for {name corner} $corners {
-        lappend jobs [list report_tc_$name [cabin::proof::deck $corner $netlist $body \
+        lappend jobs [list report_tc_$name [cabin::ngspice::deck $corner $netlist $body \
             "* tc bench on the extracted netlist at $name"]]
     }
     set results [cabin::ngspice::run_many $jobs -root $root]

@@ -49,6 +49,10 @@ namespace eval cabin::size {
     # block rose by another 1.0 to 1.4 ppm/C there.
     variable guard_ppm 2.5
 
+    # Keys of the design file whose values are text or arrays of numbers
+    variable text_keys {about device overshoot_corner overshoot_band_corner}
+    variable array_keys {offset residual}
+
     # Start-up: leg C may overshoot while I x R2 stays below this (DR11)
     variable overshoot_vce_v 1.1
     variable overshoot_band_c {27 50}
@@ -263,48 +267,6 @@ proc cabin::size::core {char design corner temps {correction {}}} {
     return [dict create corner $corner rows $rows residual [dict_or $correction residual {}]]
 }
 
-# Leg C with a bypass: the current X in R2's lower part from the fixed point
-# X = I - (base + collector + substrate), which contracts while the bypass is a small part of
-# the leg. Where it does not, the bisection of the prediction takes over.
-proc cabin::size::leg {char corner table device temp current r2 p m3 vc} {
-    set kind [dict create hbt [dict create device npn13G2]]
-    set x $current
-    set settled 0
-    for {set i 0} {$i < 40} {incr i} {
-        set branch [cabin::predict::bypass_branch $table $device $kind $x $p $r2 1 $temp $vc]
-        set next [expr {$current - [dict get $branch base] - [dict get $branch collector] \
-            - [dict get $branch substrate]}]
-        if {!($next > 0)} {
-            break
-        }
-        if {abs($next - $x) < 1e-9 * $current} {
-            set x $next
-            set settled 1
-            break
-        }
-        set x $next
-    }
-    if {!$settled} {
-        set design [dict create hbt [dict create device npn13G2 M3 $m3] \
-            resistor [dict create r2_units 1.0] \
-            bypass [dict create device $device tap_units $p count 1]]
-        set leg [cabin::predict::leg_c $char $design $corner $temp $current $r2]
-        return [list [dict get $leg vref] [dict get $leg bypass_a]]
-    }
-    set branch [cabin::predict::bypass_branch $table $device $kind $x $p $r2 1 $temp $vc]
-    set q3 [cabin::predict::instance $char [dict get $corner hbt] \
-        [expr {($current - [dict get $branch substrate]) / $m3}] $temp]
-    set vce [expr {$x * $r2 + [dict get $branch base] * (1 - $p) * $r2}]
-    return [list [expr {[dict get $q3 vbe] + $vce}] [dict get $branch collector]]
-}
-
-proc cabin::size::bypass_table {char device corner} {
-    if {$device eq "npn13G2"} {
-        return [cabin::predict::bypass_table $char npn [dict get $corner hbt]]
-    }
-    return [cabin::predict::bypass_table $char nmos [dict get $corner process]]
-}
-
 # VREF(T) of a core at gain G with a bypass of DEVICE at tap fraction P ("none" for none)
 proc cabin::size::curve {char core m3 gain device p} {
     set corner [dict get $core corner]
@@ -313,7 +275,7 @@ proc cabin::size::curve {char core m3 gain device p} {
     set taken {}
     set currents {}
     if {$device ne "none"} {
-        set table [bypass_table $char $device $corner]
+        set table [cabin::predict::device_table $char $device $corner]
     }
     set residual [dict_or $core residual {}]
     foreach row [dict get $core rows] {
@@ -323,7 +285,9 @@ proc cabin::size::curve {char core m3 gain device p} {
             set vref [expr {$vbe3 + $current * $r2}]
             set bypass 0.0
         } else {
-            lassign [leg $char $corner $table $device $temp $current $r2 $p $m3 $vbe3] vref bypass
+            set leg [cabin::predict::solve_leg $char $corner $table $device 1 $p $r2 $m3 $temp $current]
+            set vref [dict get $leg vref]
+            set bypass [dict get $leg bypass_a]
         }
         set vref [expr {$vref + [cabin::predict::offset_at $residual $temp]}]
         lappend temps $temp
@@ -597,7 +561,7 @@ proc cabin::size::schematic {design corners temps root} {
     append body "\ndc temp $low $high 1\nlet offset = v(xdut.a) - v(xdut.b)\nwrdata schematic.txt offset v(vref)\n.endc\n.end\n"
     set jobs {}
     dict for {name corner} $corners {
-        lappend jobs [list size_schematic_$name [cabin::proof::deck $corner $cells $body \
+        lappend jobs [list size_schematic_$name [cabin::ngspice::deck $corner $cells $body \
             "* amplifier offset and VREF over temperature at $name"]]
     }
     cabin::ngspice::run_many $jobs -root $root
@@ -661,7 +625,7 @@ proc cabin::size::overshoot_at {char corner design temp current r2 vbe3 limit} {
     set bypass [dict get $design bypass]
     set device [dict get $bypass device]
     set p [expr {double([dict get $bypass tap_units]) / [dict get $design resistor r2_units]}]
-    set table [bypass_table $char $device $corner]
+    set table [cabin::predict::device_table $char $device $corner]
     set edge [lindex $table 0 end end]
     set bound 0
     set x [expr {$limit / $r2}]
@@ -932,26 +896,29 @@ proc cabin::size::report_candidates {label candidates} {
     }
 }
 
-# Design JSON: a dict with word keys is an object, a list of numbers an array
-proc cabin::size::json {value} {
-    if {[llength $value] > 1 && [llength $value] % 2 == 0} {
+# Design JSON. Tcl values carry no type, so the keys whose values are text or arrays are
+# named; any other dict with word keys is an object, and the rest are numbers, text or null.
+proc cabin::size::json {value {key ""}} {
+    variable text_keys
+    variable array_keys
+    if {$key in $array_keys} {
+        return [json::write array {*}[lmap item $value {json $item}]]
+    }
+    if {$key ni $text_keys && [llength $value] > 1 && [llength $value] % 2 == 0} {
         set words 1
-        foreach {key item} $value {
-            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $key]} {
+        foreach {name item} $value {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
                 set words 0
                 break
             }
         }
         if {$words} {
             set members {}
-            foreach {key item} $value {
-                lappend members $key [json $item]
+            foreach {name item} $value {
+                lappend members $name [json $item $name]
             }
             return [json::write object {*}$members]
         }
-    }
-    if {[llength $value] > 1} {
-        return [json::write array {*}[lmap item $value {json $item}]]
     }
     if {$value eq ""} {
         return null
