@@ -28,9 +28,10 @@ Findings of the first review
        the output side, which gives negative feedback because node B moves more than node A
        for a change of leg current (R1 is in series with Q2). The tool does not derive the
        sign yet.
-     - line bench at every corner (line_regulation row). The loop-gain bench and its
-       phase-margin row are not built yet, so stability is covered only by the startup bench's
-       transient.
+     - line bench at every corner (line_regulation row); loop bench at every corner
+       (loop_gain and phase_margin rows, our own targets of 66 dB and 45 degrees). On the
+       schematic the loop misses both at every corner, with 53.8 dB to 61.0 dB and 28.6 to
+       37.7 degrees at a unity gain near 300 kHz.
    * - DR2
      - The flattest VREF of this kit is about 1.04 V, so 35 ppm/C is a 6 mV box, and a G set on
        the typical curve misses at the crossing of hbt wcs with res bcs.
@@ -48,9 +49,10 @@ Findings of the first review
      - At 60 dB of loop gain the line regulation is 2.9 mV/V and PSRR at 1 kHz is only 0.6 dB
        above its row.
      - high
-     - Not built yet: no cascodes and no loop-gain target. PG is referenced to VDD through
-       P0 and the capacitor from VDD to PG.
-     - line and psrr rows at every corner. The loop-gain figure is not covered yet.
+     - Not built yet: no cascodes. PG is referenced to VDD through P0 and the capacitor from
+       VDD to PG. The loop gain now has a row of its own (66 dB at 1 Hz), which the current
+       amplifier misses.
+     - line and psrr rows at every corner; loop_gain row of the loop bench.
    * - DR4
      - Start-up checks could not catch a removed start-up device, because the transient from
        zero started by itself and the figures were compared with the run's own last value.
