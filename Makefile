@@ -19,7 +19,7 @@ spec:
 
 char: $(CHAR)
 
-$(CHAR): $(SPEC) lib/cabin/characterise.tcl lib/cabin/fit.tcl lib/cabin/ngspice.tcl
+$(CHAR): $(SPEC) lib/cabin/characterise.tcl lib/cabin/mos.tcl lib/cabin/fit.tcl lib/cabin/ngspice.tcl
 	$(CABIN) characterise -spec $(SPEC)
 
 size: $(DESIGN)

@@ -93,7 +93,7 @@ proc cabin::main {argv} {
 }
 
 apply {{dir} {
-    foreach f {spec ngspice corners characterise fit predict size proof report matching netlist layout} {
+    foreach f {spec ngspice corners characterise mos fit predict size proof report matching netlist layout} {
         set path [file join $dir $f.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

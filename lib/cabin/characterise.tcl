@@ -1,5 +1,7 @@
 # Device characterisation by our own ngspice sweeps
 
+package require json::write
+
 namespace eval cabin::characterise {
     # Instance currents of the unit npn13G2 sweeps: 1.25 nA to 10.24 uA in steps of two, so
     # that every power-of-two ratio N K has pairs and Q2 of a large array stays inside the table.
@@ -27,12 +29,31 @@ namespace eval cabin::characterise {
     variable bypass_vgs {0 0.8 0.005}
     variable bypass_step_c 5
 
+    # gm/ID tables of the hv MOS devices
+    variable gm_id_corners {tt ss ff}
+    variable gm_id_lengths {0.5 1 2 4 8 16 32}
+    variable gm_id_width 10
+    variable gm_id_vds {0.3 0.6 1.2 2.0}
+    variable gm_id_vgs {0 3.3 0.01}
+
+    # The tables start at VGS 0.3 V. Below that the off-state leakage sets ID, and on the pFET
+    # it falls as VSG rises (gm stays negative up to 0.23 V at ff and -40 C).
+    variable gm_id_floor 0.3
+
+    # MOS pairs for the Pelgrom constants, W and L in um. The pair is diode-connected at a
+    # current where gm/ID is near the first value, then held at the VGS where it is near the second.
+    variable pair_sizes {{2 2} {4 16} {10 40}}
+    variable pair_gm_id {5 2}
+
     variable headers {
         hbt {current_a temp_c vbe_v ic_a ib_a isub_a dtemp_k}
         resistor {device w_um l_um temp_c r_ohm}
         matching {seed vbe_v}
         bypass_npn {vce_v temp_c vbe_v ic_a ib_a isub_a}
         bypass_nmos {vds_v vsb_v temp_c vgs_v id_a}
+        mos {l_um temp_c vds_v vgs_v id_a gm_s gds_s cgg_f gm_id gds_id id_w cgg_w}
+        mos_matching {seed device w_um l_um id_a gm_id_diode dvgs_v vgs_v gm_id_fixed did_rel
+            dvt_v dbeta_rel}
     }
 }
 
@@ -176,6 +197,118 @@ proc cabin::characterise::bypass_nmos_deck {spec corner} {
     lappend lines "dc temp [dict get $spec temperature min_c] [dict get $spec temperature max_c]\
         $bypass_step_c vg $bypass_vgs"
     lappend lines "let id = -i(vd)" "wrdata bypass.txt id" end end .endc .end
+    return [join $lines \n]\n
+}
+
+# hv MOS devices, one of each length, W 10 um, bulk on source. The pFET has its source at
+# ground and its drain and gate sources turned round, so that its sweeps run in VSD and VSG.
+proc cabin::characterise::gm_id_deck {spec kind corner temp} {
+    variable gm_id_lengths
+    variable gm_id_width
+    variable gm_id_vds
+    variable gm_id_vgs
+    set device [dict get $spec devices $kind]
+    set inner n.x%d.n[string tolower $device]
+    set lines [list "* $device at mos $corner and $temp C: ID, gm, gds and Cgg against VGS and VDS,\
+        one device for each length"]
+    lappend lines ".lib cornerMOShv.lib mos_$corner" ".temp $temp"
+    if {$kind eq "nmos"} {
+        lappend lines "Vd d 0 [lindex $gm_id_vds 0]" "Vg g 0 0"
+    } else {
+        lappend lines "Vd 0 d [lindex $gm_id_vds 0]" "Vg 0 g 0"
+    }
+    set index 0
+    foreach l $gm_id_lengths {
+        if {$kind eq "nmos"} {
+            lappend lines "Vm$index d m$index 0"
+        } else {
+            lappend lines "Vm$index m$index d 0"
+        }
+        lappend lines "X$index m$index g 0 0 $device w=${gm_id_width}u l=${l}u ng=1"
+        incr index
+    }
+    lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "set appendwrite"
+    for {set i 0} {$i < $index} {incr i} {
+        set instance [format $inner $i]
+        lappend lines "save i(vm$i) @$instance\[gm\] @$instance\[gds\] @$instance\[cgg\]"
+    }
+    lappend lines "foreach vds $gm_id_vds" "alter vd dc = \$vds" "dc vg $gm_id_vgs"
+    for {set i 0} {$i < $index} {incr i} {
+        set instance [format $inner $i]
+        lappend lines "let id = i(vm$i)" "let gm = @$instance\[gm\]" "let gds = @$instance\[gds\]" \
+            "let cgg = @$instance\[cgg\]" "wrdata mos_$i.txt id gm gds cgg"
+    }
+    lappend lines end .endc .end
+    return [join $lines \n]\n
+}
+
+# Diode-connected pairs at the typical mismatch corner, a pair for each point {kind w l id vgs}.
+# Each device is fed by a current source and tied through a resistor to a voltage source. The
+# resistor is open for the first operating point, at the fixed current. For the second it is
+# shorted and the current source is off, so the pair sits at the fixed VGS.
+proc cabin::characterise::pair_deck {spec seed points} {
+    set lines [list "* MOS mismatch sample $seed: diode-connected pairs at a fixed current, then\
+        at a fixed VGS"]
+    lappend lines ".lib cornerMOShv.lib mos_tt_mismatch" ".option seed=$seed" \
+        ".temp [dict get $spec temperature nominal_c]"
+    set index 0
+    foreach point $points {
+        lassign $point kind w l current vgs
+        set device [dict get $spec devices $kind]
+        foreach side {a b} {
+            set name $index$side
+            if {$kind eq "nmos"} {
+                lappend lines "I$name 0 n$name dc $current" "V$name f$name 0 $vgs"
+            } else {
+                lappend lines "I$name n$name 0 dc $current" "V$name 0 f$name $vgs"
+            }
+            lappend lines "R$name n$name f$name 1e15" \
+                "X$name n$name n$name 0 0 $device w=${w}u l=${l}u ng=1"
+        }
+        incr index
+    }
+
+    # Fixed current
+    lappend lines .control "set num_threads=1" op
+    set index 0
+    foreach point $points {
+        set kind [lindex $point 0]
+        set instance n.x%s.n[string tolower [dict get $spec devices $kind]]
+        set a [format $instance ${index}a]
+        set b [format $instance ${index}b]
+        if {$kind eq "nmos"} {
+            lappend lines "let dvgs = v(n${index}a) - v(n${index}b)"
+        } else {
+            lappend lines "let dvgs = v(n${index}b) - v(n${index}a)"
+        }
+        lappend lines "let gmid = (@$a\[gm\] / @$a\[ids\] + @$b\[gm\] / @$b\[ids\]) / 2" \
+            "echo \"dvgs_$index = \$&dvgs\"" "echo \"gm_id_diode_$index = \$&gmid\""
+        incr index
+    }
+
+    # Fixed VGS
+    for {set i 0} {$i < $index} {incr i} {
+        foreach side {a b} {
+            lappend lines "alter i$i$side dc = 0" "alter r$i$side = 1e-3"
+        }
+    }
+    lappend lines op
+    set index 0
+    foreach point $points {
+        set kind [lindex $point 0]
+        set instance n.x%s.n[string tolower [dict get $spec devices $kind]]
+        set a [format $instance ${index}a]
+        set b [format $instance ${index}b]
+        lappend lines "let ida = -i(v${index}a)" "let idb = -i(v${index}b)" \
+            "let did = (ida - idb) / ((ida + idb) / 2)" \
+            "let gmid = (@$a\[gm\] / @$a\[ids\] + @$b\[gm\] / @$b\[ids\]) / 2" \
+            "let vgs = abs(v(n${index}a) + v(n${index}b)) / 2" \
+            "echo \"did_$index = \$&did\"" "echo \"gm_id_fixed_$index = \$&gmid\"" \
+            "echo \"vgs_$index = \$&vgs\""
+        incr index
+    }
+    lappend lines .endc .end
     return [join $lines \n]\n
 }
 
@@ -494,6 +627,232 @@ proc cabin::characterise::bypass_tables {spec root out} {
     }
 }
 
+# Rows of the mos table from one gm/ID run at TEMP, in the order of the table's columns. Rows
+# below the VGS floor are left out, and every point above it must have ID, gm and Cgg above
+# zero. gds keeps its sign, because the nFET model gives a slightly negative gds in strong
+# inversion at L 32 um and -40 C.
+proc cabin::characterise::gm_id_rows {temp folder} {
+    variable gm_id_lengths
+    variable gm_id_width
+    variable gm_id_vds
+    variable gm_id_vgs
+    variable gm_id_floor
+    set vgss [lmap vgs [steps {*}$gm_id_vgs] {expr {round($vgs * 1e6) / 1e6}}]
+    set rows {}
+    set index 0
+    foreach l $gm_id_lengths {
+        set path [file join $folder mos_$index.txt]
+        incr index
+        set blocks [read_wrdata $path {id gm gds cgg}]
+        if {[llength $blocks] != [llength $gm_id_vds]} {
+            fail "$path: [llength $blocks] blocks, expected one for each VDS of $gm_id_vds V"
+        }
+        foreach block $blocks vds $gm_id_vds {
+            expect_rows $path $block [llength $vgss]
+            foreach row $block vgs $vgss {
+                lassign $row scale id gm gds cgg
+                if {abs($scale - $vgs) > 1e-6} {
+                    fail "$path: VGS $scale V where $vgs V was expected"
+                }
+                if {$vgs < $gm_id_floor - 1e-9} {
+                    continue
+                }
+                foreach name {id gm cgg} {
+                    if {!([set $name] > 0)} {
+                        fail "$path: $name is [set $name] at L $l um, VDS $vds V, VGS $vgs V"
+                    }
+                }
+                lappend rows [list $l $temp $vds $vgs $id $gm $gds $cgg [expr {$gm / $id}] \
+                    [expr {$gds / $id}] [expr {$id / $gm_id_width}] [expr {$cgg / $gm_id_width}]]
+            }
+        }
+    }
+    return $rows
+}
+
+proc cabin::characterise::gm_id_tables {spec root out} {
+    variable gm_id_corners
+    set temps [lmap key {min_c nominal_c max_c} {dict get $spec temperature $key}]
+    set jobs {}
+    foreach kind {nmos pmos} {
+        set device [dict get $spec devices $kind]
+        foreach corner $gm_id_corners {
+            foreach temp $temps {
+                lappend jobs [list char_mos_${device}_${corner}_$temp \
+                    [gm_id_deck $spec $kind $corner $temp]]
+            }
+        }
+    }
+    group "gm/ID sweeps of [dict get $spec devices nmos] and [dict get $spec devices pmos]\
+        at mos [join $gm_id_corners {, }]" $jobs $root
+    foreach kind {nmos pmos} {
+        set device [dict get $spec devices $kind]
+        foreach corner $gm_id_corners {
+            set rows {}
+            foreach temp $temps {
+                lappend rows {*}[gm_id_rows $temp \
+                    [cabin::ngspice::folder char_mos_${device}_${corner}_$temp $root]]
+            }
+
+            # Sorting is stable, so rows stay in VDS and VGS order within each length
+            write_csv [file join $out mos_${device}_$corner.csv] [header mos] \
+                [lsort -real -index 0 $rows]
+        }
+    }
+}
+
+# dVT and dbeta of one pair from its two operating points. At the fixed current
+# dVGS = dVT - dbeta / (gm/ID), and at the fixed VGS dID/ID = dbeta - (gm/ID) dVT, so each
+# difference carries both mismatches. The gm/ID of the two points differ, so the two
+# equations give both.
+proc cabin::characterise::pair_solve {dvgs gm_id_diode did gm_id_fixed} {
+    if {!($gm_id_fixed < $gm_id_diode)} {
+        fail "pair at gm/ID $gm_id_diode /V diode-connected and $gm_id_fixed /V at the fixed VGS:\
+            the fixed VGS must have the lower gm/ID"
+    }
+    set dbeta [expr {($did + $gm_id_fixed * $dvgs) / (1 - double($gm_id_fixed) / $gm_id_diode)}]
+    return [list [expr {$dvgs + $dbeta / $gm_id_diode}] $dbeta]
+}
+
+# Pelgrom constant A of sigma = A / sqrt(W L) by least squares over the sizes {w l}, and the
+# residual of each size
+proc cabin::characterise::pelgrom_fit {sizes sigmas} {
+    set matrix [lmap size $sizes {
+        lassign $size w l
+        if {!($w > 0 && $l > 0)} {
+            fail "pelgrom fit: size $w x $l um"
+        }
+        list [expr {1 / sqrt($w * $l)}]
+    }]
+    lassign [cabin::fit::least_squares $matrix $sigmas] solution
+    set constant [lindex $solution 0]
+    set residuals [lmap row $matrix sigma $sigmas {expr {$sigma - $constant * [lindex $row 0]}}]
+    return [dict create constant $constant residuals $residuals]
+}
+
+# The length of LENGTHS closest to L by ratio
+proc cabin::characterise::nearest_length {lengths l} {
+    set nearest [lindex $lengths 0]
+    foreach length $lengths {
+        if {abs(log(double($length) / $l)) < abs(log(double($nearest) / $l))} {
+            set nearest $length
+        }
+    }
+    return $nearest
+}
+
+# Operating points of the pairs from the tt tables at the nominal temperature, as
+# {kind w l id vgs}. A pair longer than the table takes the longest length's VGS and its
+# current density scaled by the lengths.
+proc cabin::characterise::pair_points {spec out} {
+    variable pair_sizes
+    variable pair_gm_id
+    lassign $pair_gm_id diode fixed
+    set temp [dict get $spec temperature nominal_c]
+    set points {}
+    foreach kind {nmos pmos} {
+        set table [cabin::mos::load $out [dict get $spec devices $kind] tt]
+        set lengths [dict get $table lengths]
+        set vdss [dict get $table vds]
+        foreach size $pair_sizes {
+            lassign $size w l
+            set nearest [nearest_length $lengths $l]
+
+            # Drain on gate, so VDS is taken at the VGS of a first look-up
+            set values {}
+            foreach gm_id [list $diode $fixed] {
+                set vgs [dict get [cabin::mos::at_gm_id $table $nearest $temp [lindex $vdss end] \
+                    $gm_id] vgs]
+                set vds [expr {min(max($vgs, [lindex $vdss 0]), [lindex $vdss end])}]
+                lappend values [cabin::mos::at_gm_id $table $nearest $temp $vds $gm_id]
+            }
+            lassign $values at_diode at_fixed
+            set current [expr {[dict get $at_diode id_w] * $w * $nearest / $l}]
+            lappend points [list $kind $w $l [format %.4g $current] \
+                [format %.4f [dict get $at_fixed vgs]]]
+        }
+    }
+    return $points
+}
+
+proc cabin::characterise::pair_tables {spec root out} {
+    variable seeds
+    variable first_seed
+    variable pair_sizes
+    set points [pair_points $spec $out]
+    set jobs {}
+    for {set seed $first_seed} {$seed < $first_seed + $seeds} {incr seed} {
+        lappend jobs [list char_mos_match_$seed [pair_deck $spec $seed $points]]
+    }
+    set results [group "MOS mismatch pairs, seeds $first_seed to [expr {$first_seed + $seeds - 1}]" \
+        $jobs $root]
+
+    # Samples
+    set rows {}
+    set samples {}
+    for {set seed $first_seed} {$seed < $first_seed + $seeds} {incr seed} {
+        set index 0
+        foreach point $points {
+            lassign $point kind w l current
+            set names [lmap name {dvgs gm_id_diode did gm_id_fixed vgs} {string cat ${name}_$index}]
+            try {
+                lassign [cabin::ngspice::figures [dict get $results char_mos_match_$seed] $names] \
+                    dvgs gm_id_diode did gm_id_fixed vgs
+            } trap {CABIN NGSPICE} {message} {
+                fail "[cabin::ngspice::folder char_mos_match_$seed $root]: $message"
+            }
+            lassign [pair_solve $dvgs $gm_id_diode $did $gm_id_fixed] dvt dbeta
+            lappend rows [list $seed [dict get $spec devices $kind] $w $l $current $gm_id_diode \
+                $dvgs $vgs $gm_id_fixed $did $dvt $dbeta]
+            dict lappend samples $index [list $dvt $dbeta $gm_id_diode $gm_id_fixed]
+            incr index
+        }
+    }
+    write_csv [file join $out mos_matching.csv] [header mos_matching] $rows
+
+    # Pelgrom constants, the points being in the order of kind and then size
+    json::write indented 1
+    set members {}
+    set index 0
+    foreach kind {nmos pmos} {
+        set device [dict get $spec devices $kind]
+        set sigma_vt {}
+        set sigma_beta {}
+        set gm_ids {}
+        foreach size $pair_sizes {
+            set values [dict get $samples $index]
+            incr index
+            lassign [cabin::fit::sigma [lmap value $values {lindex $value 0}]] mean sigma
+            lappend sigma_vt [expr {1e3 * $sigma}]
+            lassign [cabin::fit::sigma [lmap value $values {lindex $value 1}]] mean sigma
+            lappend sigma_beta [expr {100 * $sigma}]
+            set means {}
+            foreach column {2 3} {
+                lappend means [lindex [cabin::fit::sigma [lmap value $values {lindex $value $column}]] 0]
+            }
+            lappend gm_ids $means
+        }
+        set vt [pelgrom_fit $pair_sizes $sigma_vt]
+        set beta [pelgrom_fit $pair_sizes $sigma_beta]
+        puts [format "%s over %d seeds: A_VT %.3f mV um, A_beta %.4f %% um" $device $seeds \
+            [dict get $vt constant] [dict get $beta constant]]
+        foreach size $pair_sizes vt_sigma $sigma_vt vt_residual [dict get $vt residuals] \
+            beta_sigma $sigma_beta beta_residual [dict get $beta residuals] gm_id $gm_ids {
+            puts [format "  %s x %s um: sigma dVT %.3f mV (residual %+.3f), dbeta %.4f %%\
+                (residual %+.4f), gm/ID %.2f and %.2f /V" {*}$size $vt_sigma $vt_residual \
+                $beta_sigma $beta_residual {*}$gm_id]
+        }
+        lappend members $device [json::write object \
+            avt_mv_um [dict get $vt constant] \
+            abeta_pct_um [dict get $beta constant] \
+            seeds $seeds \
+            sizes [json::write array {*}[lmap size $pair_sizes {json::write array {*}$size}]] \
+            sigma_vt_mv [json::write array {*}$sigma_vt] \
+            sigma_beta_pct [json::write array {*}$sigma_beta]]
+    }
+    cabin::replace [file join $out mos.json] [json::write object {*}$members]\n
+}
+
 proc cabin::characterise::write {spec_path out root} {
     set spec [cabin::spec::read $spec_path]
     file mkdir $out
@@ -501,6 +860,8 @@ proc cabin::characterise::write {spec_path out root} {
     resistor_tables $spec $root $out
     bypass_tables $spec $root $out
     matching_table $spec $root $out
+    gm_id_tables $spec $root $out
+    pair_tables $spec $root $out
     cabin::fit::write $spec $out
 }
 

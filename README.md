@@ -29,7 +29,7 @@ design of the first whole block is kept as a test case (`tests/cases/bandgap.sta
 
 | Command | Reads | Writes |
 |---|---|---|
-| `cabin characterise` | spec | `build/char/`: sweep tables (CSV) and `fits.json`, with each fit's residual printed |
+| `cabin characterise` | spec | `build/char/`: sweep tables (CSV), `fits.json` and the MOS Pelgrom constants in `mos.json`, with each fit's residual printed |
 | `cabin fit` | `build/char/` tables | `build/char/fits.json` again, without new sweeps |
 | `cabin predict -design D -corner C` | design, `build/char/`, corners of `signoff/bandgap.toml` | `build/predict/C.json`: VREF(T), box TC and the model-window flags |
 | `cabin size` | spec, `build/char/`, corners of `signoff/bandgap.toml` and `spec/crossings.toml`, `spec/amplifier.json` | `build/design/bandgap.json`: array, resistor counts, G, bypass tap and device, predicted box TC at every corner, matching terms, the leg C overshoot bound |

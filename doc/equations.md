@@ -20,6 +20,8 @@ PDK=ihp-sg13g2, one thread and fixed seeds. The tables go to `build/char/` as CS
 | `matching.csv` | one npn13G2 at 100 nA and one rppd unit of each size, mismatch sections on | `.op` at 27 C for each of seeds 1 to 300 |
 | `bypass_npn_<corner>.csv` | npn13G2 as a split bypass, at hbt typ, bcs and wcs | VBE 0.1 V to 0.65 V, VCE 0.2 V to 1.2 V, every 5 C |
 | `bypass_nmos_<corner>.csv` | sg13_hv_nmos of 10/1 um as a split bypass, at mos tt, ss, ff, sf and fs | VGS 0 V to 0.8 V, VDS 0.2 V to 1.2 V, VSB 0.3 V to 0.8 V, every 5 C |
+| `mos_<device>_<corner>.csv` | sg13_hv_nmos and sg13_hv_pmos, W 10 um and L 0.5, 1, 2, 4, 8, 16 and 32 um, bulk on source, at mos tt, ss and ff | VGS (VSG) 0 V to 3.3 V in 10 mV, VDS (VSD) 0.3, 0.6, 1.2 and 2.0 V, at -40, 27 and 125 C |
+| `mos_matching.csv` | pairs of each hv device at 2/2, 4/16 and 10/40 um, mos_tt_mismatch | two `.op` at 27 C for each of seeds 1 to 300 |
 
 The current grid reaches below 5 nA because Q2 of the starting design runs at 4.9 nA an
 instance at -40 C. A trial prediction on a grid from 5 nA, which held VBE at the lowest sweep
@@ -75,6 +77,44 @@ The leakage is the same at every hbt corner, since the kit gives it no corner fa
 per-instance VBE sigma over 300 seeds is 2.70 mV, with a standard error of 0.11 mV. The rppd
 unit sigma is 0.640 % (standard error 0.026 %) for 0.5 um by 20 um and 0.448 % (0.018 %) for
 1 um by 15.5 um.
+
+## MOS gm/ID and matching
+
+The MOS tables give ID, gm, gds and Cgg of each length against VGS, with gm/ID, gds/ID and the
+densities per um of width. The pFET is swept with its source at ground, so every figure of it
+is a magnitude. gm, gds and Cgg are the operating-point values of the PSP instance inside the
+kit's subcircuit. The tables start at VGS 0.3 V, because below that the off-state leakage sets
+ID, and on the pFET it falls as VSG rises (gm stays negative up to 0.23 V at ff and -40 C).
+gds keeps its sign. The nFET model gives a slightly negative gds (down to -35 nS) in strong
+inversion at L 32 um and -40 C, at tt and ff.
+
+`cabin::mos` reads a table once and interpolates it linearly in VGS and in VDS. A search by
+gm/ID looks only above the gm/ID peak, and takes the lowest VGS there at which gm/ID comes
+down to the value asked for. At L 8 um, VDS 0.6 V, 27 C and tt the tables give:
+
+| VGS (V) | nFET gm/ID (1/V) | nFET ID/W (A/um) | nFET gds/ID (1/V) | pFET gm/ID (1/V) | pFET ID/W (A/um) | pFET gds/ID (1/V) |
+|---|---|---|---|---|---|---|
+| 0.8 | 7.758 | 3.024e-7 | 0.0185 | 10.28 | 4.558e-8 | 0.0042 |
+| 1.0 | 4.793 | 1.015e-6 | 0.0174 | 5.496 | 2.025e-7 | 0.0052 |
+| 1.2 | 3.390 | 2.268e-6 | 0.0301 | 3.609 | 4.914e-7 | 0.0076 |
+
+The Pelgrom constants come from pairs of identical devices at each seed. Each pair is
+diode-connected at a current where gm/ID is near 5 and then held at a VGS where gm/ID is near
+2, both taken from the tt table at 27 C (the 40 um pair from the 32 um length, with the current
+scaled by L). Both differences carry both mismatches, since dVGS = dVT - dbeta / (gm/ID) at the
+fixed current and dID/ID = dbeta - (gm/ID) dVT at the fixed VGS. We solve the two equations
+with each sample's own gm/ID. A_VT and A_beta are the least-squares slopes of the pair sigma
+against 1/sqrt(WL), written to `mos.json`. Figures from one `bin/cabin characterise` run,
+300 seeds:
+
+| Device | A_VT (mV um) | A_beta (% um) | sigma dVT at 2/2, 4/16, 10/40 um (mV) | sigma dbeta (%) | gm/ID diode / fixed VGS (1/V) |
+|---|---|---|---|---|---|
+| sg13_hv_nmos | 9.97 | 0.984 | 4.97, 1.30, 0.518 | 0.487, 0.139, 0.0575 | 4.9 to 5.0 / 2.0 |
+| sg13_hv_pmos | 6.65 | 0.852 | 3.31, 0.889, 0.349 | 0.420, 0.127, 0.0500 | 5.0 to 5.1 / 2.0 |
+
+As a cross-check only, the kit's mismatch cards give delvto of 7 mV um (nFET) and 4.5 mV um
+(pFET) for one device, which is 9.9 and 6.4 mV um for a pair. Their dW and dL terms of 3 nm do
+not scale with area, so A_beta leans on the small pair.
 
 ## Prediction
 
