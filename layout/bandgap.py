@@ -13,8 +13,12 @@ from parts import Mos, capacitor, hbt_array, mos_row, resistor_bank, upright  # 
 from route import Floorplan, row_of  # noqa: E402
 
 MOS_CELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
-TRACK_ORDER = ["VDD", "VSS", "PG", "A", "B", "TAIL", "D1", "O1", "X", "VREF", "TAP", "QB", "C"]
-LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "O1", "TAIL", "D1", "X", "TAP"]
+TRACK_ORDER = ["VDD", "VSS", "PG", "PC", "H0", "HA", "HB", "HC", "HT", "A", "B", "TAIL", "D1", "O1", "X",
+               "VREF", "TAP", "QB", "C"]
+LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "PC", "O1", "TAIL", "D1", "X", "TAP"]
+
+# compensation capacitors: top plate net, bottom plate net
+CAPACITORS = {"miller": ("O1", "PG"), "supply": ("VDD", "PG"), "output": ("O1", "VSS")}
 
 # fingers: the kit's least width, and the widest that one tie strip on each side keeps within 20 um (LU.a)
 MIN_FINGER = 0.3
@@ -87,13 +91,34 @@ def bypass(design):
     return device
 
 
-def transistors(design, group, name, units, drain, gate, source):
+def cascode(design):
+    """Cascoded tail units (0 or all of them), or None for the first block's simple mirror.
+
+    A design with a cascode section has the cascoded mirror, its bias branch and the pair in a
+    well of its own on TAIL, as in the netlist.
+    """
+    if "cascode" not in design:
+        if "bias" in design:
+            raise DesignError("design: bias: there is no cascode section for it to bias")
+        return None
+    for path, model in ((("cascode",), "sg13_hv_pmos"), (("bias", "sink"), "sg13_hv_nmos"),
+                        (("bias", "diode"), "sg13_hv_pmos")):
+        if field(design, *path, "device") != model:
+            raise DesignError(f"design: {'.'.join(path)}.device: {field(design, *path, 'device')!r} is not {model}")
+    count(design, "cascode", "fingers")
+    tail, units = field(design, "cascode", "tail_units"), count(design, "mirror", "tail_units")
+    if isinstance(tail, bool) or not isinstance(tail, int) or tail not in (0, units):
+        raise DesignError(f"design: cascode.tail_units: must be 0 or the tail's {units} units, not {tail!r}")
+    return tail
+
+
+def transistors(design, group, name, units, drain, gate, source, body=""):
     model = field(design, *group, "device")
     if model not in MOS_CELLS:
         raise DesignError(f"design: {'.'.join(group)}.device: {model!r} is no HV MOS")
     w, l = size(design, *group, "w_um"), size(design, *group, "l_um")
     fingers = count(design, *group, "fingers") if "fingers" in field(design, *group) else 1
-    drawn = [Mos(f"{name}_{n}", MOS_CELLS[model], w, l, drain, gate, source, fingers) for n in range(units)]
+    drawn = [Mos(f"{name}_{n}", MOS_CELLS[model], w, l, drain, gate, source, fingers, body) for n in range(units)]
     finger, where = w / fingers, ".".join(group)
     if finger < MIN_FINGER - 1e-9:
         raise DesignError(f"design: {where}: {finger:g} um per finger is below the kit's {MIN_FINGER} um")
@@ -105,14 +130,27 @@ def transistors(design, group, name, units, drain, gate, source):
 def devices(design):
     """MOS groups in drawing order, PMOS first. A group is kept together where it fits one row."""
     mirror = ("mirror",)
-    pmos = [
-        transistors(design, mirror, "P0", count(design, "mirror", "p0_units"), "PG", "PG", "VDD")
-        + transistors(design, mirror, "P1", count(design, "hbt", "K"), "A", "PG", "VDD")
-        + transistors(design, mirror, "P2", 1, "B", "PG", "VDD")
-        + transistors(design, mirror, "P3", 1, "VREF", "PG", "VDD")
-        + transistors(design, mirror, "P4", count(design, "mirror", "tail_units"), "TAIL", "PG", "VDD"),
-        transistors(design, ("pair",), "MA", count(design, "pair", "units"), "D1", "A", "TAIL")
-        + transistors(design, ("pair",), "MB", count(design, "pair", "units"), "O1", "B", "TAIL"),
+    p0, k, tail = count(design, "mirror", "p0_units"), count(design, "hbt", "K"), count(design, "mirror", "tail_units")
+    pairs = count(design, "pair", "units")
+    cascoded = cascode(design)
+    if cascoded is None:
+        legs = [("P0", p0, "PG"), ("P1", k, "A"), ("P2", 1, "B"), ("P3", 1, "VREF"), ("P4", tail, "TAIL")]
+        pmos = [sum((transistors(design, mirror, name, units, drain, "PG", "VDD") for name, units, drain in legs), [])]
+        well = ""
+    else:
+        # leg name, units, head net between mirror and cascode unit, cascode drain
+        legs = [("P0", p0, "H0", "PG"), ("P1", k, "HA", "A"), ("P2", 1, "HB", "B"), ("P3", 1, "HC", "VREF")]
+        legs.append(("P4", tail, "HT", "TAIL") if cascoded else ("P4", tail, "TAIL", None))
+        pmos = [
+            sum((transistors(design, mirror, name, units, head, "PG", "VDD") for name, units, head, _ in legs), []),
+            sum((transistors(design, ("cascode",), name + "C", units, drain, "PC", head)
+                 for name, units, head, drain in legs if drain), []),
+            transistors(design, ("bias", "diode"), "PB", 1, "PC", "PC", "VDD"),
+        ]
+        well = "TAIL"
+    pmos += [
+        transistors(design, ("pair",), "MA", pairs, "D1", "A", "TAIL", well)
+        + transistors(design, ("pair",), "MB", pairs, "O1", "B", "TAIL", well),
         transistors(design, ("startup", "pullup"), "S1", 1, "X", "VSS", "VDD"),
     ]
     nmos = [
@@ -122,6 +160,8 @@ def devices(design):
         transistors(design, ("startup", "sense"), "S2", 1, "X", "A", "VSS"),
         transistors(design, ("startup", "pulldown"), "S3", 1, "PG", "X", "VSS"),
     ]
+    if cascoded is not None:
+        nmos.append(transistors(design, ("bias", "sink"), "NC", 1, "PC", "D1", "VSS"))
     if bypass(design) == "sg13_hv_nmos":
         nmos.append(transistors(design, ("bypass",), "M4", count(design, "bypass", "count"), "VREF", "TAP", "C"))
     return pmos, nmos
@@ -200,11 +240,16 @@ def passives(kit, design):
     for units, first, last, inner in ((r1, "B", "QB", {}), (r2, "VREF", "C", taps)):
         chains.append((units, first, last, "bottom" if units % 2 == 0 else "top", inner))
     blocks = [resistor_bank(kit, chains, size(design, "resistor", "w_um"), size(design, "resistor", "l_um"))]
-    for key, top_net in (("miller", "O1"), ("supply", "VDD")):
+    compensation = design.get("compensation")
+    if not isinstance(compensation, dict) or not compensation:
+        raise DesignError("design: compensation: needs at least one of output, supply and miller")
+    for key in compensation:
+        if key not in CAPACITORS:
+            raise DesignError(f"design: compensation.{key}: unknown, only output, supply and miller are built")
         if field(design, "compensation", key, "device") != "cap_cmim":
             raise DesignError(f"design: compensation.{key}.device: only cap_cmim is drawn")
         blocks.append(capacitor(kit, size(design, "compensation", key, "w_um"),
-                                size(design, "compensation", key, "l_um"), top_net, "PG"))
+                                size(design, "compensation", key, "l_um"), *CAPACITORS[key]))
     return blocks
 
 
@@ -254,7 +299,8 @@ def narrowest(kit, design):
 
 def build(kit, design, width, name):
     top = kit.layout.create_cell(name)
-    labels = LABELS if bypass(design) else [net for net in LABELS if net != "TAP"]
+    absent = ({"TAP"} if bypass(design) is None else set()) | ({"PC"} if cascode(design) is None else set())
+    labels = [net for net in LABELS if net not in absent]
     floorplan(kit, design, width).build(top, labels)
     return top
 

@@ -46,6 +46,7 @@ class Mos:
     gate: str
     source: str
     fingers: int = 1
+    body: str = ""  # the well's net where it is not the supply rail
 
 
 def upright(device):
@@ -166,11 +167,16 @@ def tap_column(kit, kind, x, low, high, inside):
 def mos_row(kit, devices, toward, gap=1.2):
     """MOS devices side by side, with their body ties on the side away from the channel.
 
-    Rows too tall for two strips get tap columns between the devices as well.
+    Rows too tall for two strips get tap columns between the devices as well. A PMOS row sits in
+    an NWell of its own, tied to the devices' body net.
     """
     pmos = devices[0].kind == "pmosHV"
     kind = "ntap1" if pmos else "ptap1"
-    net = "VDD" if pmos else "VSS"
+    net = devices[0].body or ("VDD" if pmos else "VSS")
+    if any(device.kind != devices[0].kind or device.body != devices[0].body for device in devices):
+        raise RuntimeError(f"{devices[0].name}: a row holds devices of one kind and one body net")
+    if not pmos and net != "VSS":
+        raise RuntimeError(f"{devices[0].name}: an nFET body other than VSS needs a well of its own")
     size = NTAP if pmos else PTAP
     blocks = [mos(kit, device, toward) for device in devices]
     columns = max(block.core.height() for block in blocks) > 2 * TALL

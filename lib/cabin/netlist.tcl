@@ -53,6 +53,30 @@ proc cabin::netlist::cap {lines name plus minus size} {
     lappend out "X$name $plus $minus [dict get $size device] w=$w l=$l"
 }
 
+# A section that names one of MODELS and gives it a positive width and length
+proc cabin::netlist::sized {design path models} {
+    set where [join $path .]
+    if {![dict exists $design {*}$path device]} {
+        error "design: $where.device: missing" {} {CABIN DESIGN}
+    }
+    set device [dict get $design {*}$path device]
+    if {$device ni $models} {
+        error "design: $where.device: '$device' is not [join $models { or }]" {} {CABIN DESIGN}
+    }
+    foreach key {w_um l_um} {
+        if {![dict exists $design {*}$path $key]} {
+            error "design: $where.$key: missing" {} {CABIN DESIGN}
+        }
+        set value [cabin::number [dict get $design {*}$path $key]]
+        if {$value eq "" || !($value > 0)} {
+            error "design: $where.$key: must be a positive size, not '[dict get $design {*}$path $key]'" \
+                {} {CABIN DESIGN}
+        }
+    }
+}
+
+# A design with a cascode section has the cascoded mirror, its bias branch and the pair's body
+# on TAIL. Without one it is the first block's netlist: a simple mirror and the pair's body on VDD.
 proc cabin::netlist::check {design} {
     set required {
         {hbt N} {hbt K} {hbt M1} {hbt M3} {resistor r1_units} {resistor r2_units}
@@ -62,6 +86,11 @@ proc cabin::netlist::check {design} {
     set optional {{startup pullup fingers} {startup sense fingers} {startup pulldown fingers}}
     if {[dict exists $design bypass]} {
         lappend required {bypass tap_units} {bypass count}
+    }
+    set cascoded [dict exists $design cascode]
+    if {$cascoded} {
+        lappend required {cascode fingers}
+        lappend optional {bias sink fingers} {bias diode fingers}
     }
     foreach path [concat $required $optional] {
         if {![dict exists $design {*}$path]} {
@@ -95,6 +124,34 @@ proc cabin::netlist::check {design} {
             }
         }
     }
+
+    # cascodes and their bias
+    if {$cascoded} {
+        sized $design cascode sg13_hv_pmos
+        sized $design {bias sink} sg13_hv_nmos
+        sized $design {bias diode} sg13_hv_pmos
+        if {![dict exists $design cascode tail_units]} {
+            error "design: cascode.tail_units: missing" {} {CABIN DESIGN}
+        }
+        set tail [dict get $design cascode tail_units]
+        set units [dict get $design mirror tail_units]
+        if {![string is integer -strict $tail] || ($tail != 0 && $tail != $units)} {
+            error "design: cascode.tail_units: must be 0 or the tail's $units units, not '$tail'" {} {CABIN DESIGN}
+        }
+    } elseif {[dict exists $design bias]} {
+        error "design: bias: there is no cascode section for it to bias" {} {CABIN DESIGN}
+    }
+
+    # compensation
+    if {![dict exists $design compensation] || [dict size [dict get $design compensation]] == 0} {
+        error "design: compensation: needs at least one of output, supply and miller" {} {CABIN DESIGN}
+    }
+    foreach key [dict keys [dict get $design compensation]] {
+        if {$key ni {output supply miller}} {
+            error "design: compensation.$key: unknown, only output, supply and miller are built" {} {CABIN DESIGN}
+        }
+        sized $design [list compensation $key] cap_cmim
+    }
 }
 
 proc cabin::netlist::bandgap {design} {
@@ -113,11 +170,37 @@ proc cabin::netlist::bandgap {design} {
     lappend out ".subckt bandgap VDD VSS VREF"
 
     lappend out "* mirror legs"
-    mos out P0 [dict get $mirror p0_units] PG PG VDD VDD $mirror
-    mos out P1 $k A PG VDD VDD $mirror
-    mos out P2 1 B PG VDD VDD $mirror
-    mos out P3 1 VREF PG VDD VDD $mirror
-    mos out P4 [dict get $mirror tail_units] TAIL PG VDD VDD $mirror
+    set p0 [dict get $mirror p0_units]
+    set tail [dict get $mirror tail_units]
+    if {[dict exists $design cascode]} {
+        set cascode [dict get $design cascode]
+        mos out P0 $p0 H0 PG VDD VDD $mirror
+        mos out P0C $p0 PG PC H0 VDD $cascode
+        mos out P1 $k HA PG VDD VDD $mirror
+        mos out P1C $k A PC HA VDD $cascode
+        mos out P2 1 HB PG VDD VDD $mirror
+        mos out P2C 1 B PC HB VDD $cascode
+        mos out P3 1 HC PG VDD VDD $mirror
+        mos out P3C 1 VREF PC HC VDD $cascode
+        if {[dict get $cascode tail_units] > 0} {
+            mos out P4 $tail HT PG VDD VDD $mirror
+            mos out P4C $tail TAIL PC HT VDD $cascode
+        } else {
+            mos out P4 $tail TAIL PG VDD VDD $mirror
+        }
+
+        lappend out "* cascode bias"
+        mos out NC 1 PC D1 VSS VSS [dict get $design bias sink]
+        mos out PB 1 PC PC VDD VDD [dict get $design bias diode]
+        set well TAIL
+    } else {
+        mos out P0 $p0 PG PG VDD VDD $mirror
+        mos out P1 $k A PG VDD VDD $mirror
+        mos out P2 1 B PG VDD VDD $mirror
+        mos out P3 1 VREF PG VDD VDD $mirror
+        mos out P4 $tail TAIL PG VDD VDD $mirror
+        set well VDD
+    }
 
     lappend out "* core"
     hbt out Q1 $m1 A
@@ -146,8 +229,8 @@ proc cabin::netlist::bandgap {design} {
 
     lappend out "* error amplifier"
     set pairs [dict get $design pair units]
-    mos out MA $pairs D1 A TAIL VDD [dict get $design pair]
-    mos out MB $pairs O1 B TAIL VDD [dict get $design pair]
+    mos out MA $pairs D1 A TAIL $well [dict get $design pair]
+    mos out MB $pairs O1 B TAIL $well [dict get $design pair]
     set loads [dict get $design load units]
     mos out NA $loads D1 D1 VSS VSS [dict get $design load]
     mos out NB $loads O1 D1 VSS VSS [dict get $design load]
@@ -159,8 +242,11 @@ proc cabin::netlist::bandgap {design} {
     mos out S3 1 PG X VSS VSS [dict get $startup pulldown]
 
     lappend out "* compensation"
-    cap out CM O1 PG [dict get $design compensation miller]
-    cap out CS VDD PG [dict get $design compensation supply]
+    foreach {key name plus minus} {miller CM O1 PG supply CS VDD PG output CO O1 VSS} {
+        if {[dict exists $design compensation $key]} {
+            cap out $name $plus $minus [dict get $design compensation $key]
+        }
+    }
 
     lappend out ".ends bandgap"
     return [join $out \n]\n

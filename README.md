@@ -21,6 +21,25 @@ lifts VREF. A start-up circuit pulls PG down while node A is low. Every HBT is a
 instance, repeated rather than multiplied, because the kit's mismatch model gives each instance
 one area factor. The design notes and the review table are in `doc/`.
 
+A design with a `cascode` section gets a wide-swing cascoded mirror instead. Every unit of P0
+to P3 has a cascode unit of its own below it, P0 becomes diode-connected through its cascode,
+and the cascode gates share net PC, which a PMOS diode (PB) holds below VDD with the current of
+an nFET (NC) that mirrors the first-stage load. The input pair's body moves from VDD to TAIL.
+Without a `cascode` section the netlist is the simple mirror above, which is what the sized
+design and `tests/cases/bandgap.start.json` hold today.
+
+| Design key | Devices | Connection |
+|---|---|---|
+| `cascode` (device, w_um, l_um, fingers, tail_units) | P0C to P3C, one per mirror unit | drain on PG, A, B or VREF, gate on PC, source on H0, HA, HB or HC |
+| `cascode.tail_units` | P4C, one per tail unit | 0 leaves the tail plain, `mirror.tail_units` cascodes it through HT, other values are refused |
+| `bias.sink` | NC | PC to VSS, gate on D1 |
+| `bias.diode` | PB | PC to VDD, gate on PC |
+| `compensation.output` | CO | O1 to VSS |
+| `compensation.supply` | CS | VDD to PG |
+| `compensation.miller` | CM | O1 to PG |
+
+Each capacitor is optional, but at least one must be given.
+
 `cabin size` sizes the core and the bypass branch from the specification and the tool's own
 characterisation of the kit (`doc/equations.md`, "Sizing"). The amplifier, mirrors, start-up
 circuit and compensation are still at hand-picked sizes (`spec/amplifier.json`), which the

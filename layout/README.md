@@ -23,6 +23,16 @@ A MOS is drawn with `ng` set to the group's `fingers` field, or 1 where the fiel
 
 Every MOS block has a tie strip on the side away from its channel (ntap1 inside the NWell for PMOS, ptap1 for NMOS). A block taller than 15 um gets a second strip on the channel side, and one taller than 30 um also gets tap columns between its devices, no more than 20 um apart. This keeps every active within the 20 um of LU.a and LU.b. A flat finger wider than 34 um is refused, because strips on both sides no longer reach its middle.
 
+## Cascoded mirror
+
+A design with a `cascode` section is drawn with the cascoded mirror, as in the netlist. The mirror units P0 to P4 form one group, their cascode units P0C to P3C (and P4C where the tail is cascoded) another, and the bias diode PB a third, all in NWells tied to VDD. The bias sink NC is a group of its own among the NMOS rows. The nets between a mirror unit and its cascode (H0, HA, HB, HC and HT) and the cascode gate line PC each get a track like any other net, and PC is labelled.
+
+The input pair's body is TAIL in this topology, so its row gets ntap1 strips on TAIL and an NWell apart from the others. NW.b1 asks for 1.8 um between NWells on different nets. The 3 um gap between blocks of a row and the 1 um channel margins above and below each row keep at least 2 um. Without a `cascode` section the mirror is one group on PG and the pair shares VDD in its well, as in the first block.
+
+## Compensation
+
+Each entry of `compensation` is one cmim: `output` from O1 to VSS, `supply` from VDD to PG and `miller` from O1 to PG. Any of them may be left out, but not all.
+
 ## Bypass branch
 
 A design with a `bypass` section has R2 tapped where the netlist puts net TAP, on the strap of the unit boundary that lies `tap_units` units above node C. The pin sits in the middle of that strap, and TAP is labelled with the other probed nets.
