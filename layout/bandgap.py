@@ -13,7 +13,7 @@ from parts import Mos, capacitor, hbt_array, mos_row, resistor_bank, upright  # 
 from route import Floorplan, row_of  # noqa: E402
 
 MOS_CELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
-TRACK_ORDER = ["VDD", "VSS", "PG", "PC", "H0", "HA", "HB", "HC", "HT", "A", "B", "TAIL", "D1", "O1", "X",
+TRACK_ORDER = ["VDD", "VSS", "PG", "NS", "PM", "PC", "HA", "HB", "HC", "HT", "A", "B", "TAIL", "D1", "O1", "X",
                "VREF", "TAP", "QB", "C"]
 LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "PC", "O1", "TAIL", "D1", "X", "TAP"]
 
@@ -94,15 +94,14 @@ def bypass(design):
 def cascode(design):
     """Cascoded tail units (0 or all of them), or None for the first block's simple mirror.
 
-    A design with a cascode section has the cascoded mirror, its bias branch and the pair in a
-    well of its own on TAIL, as in the netlist.
+    A design with a cascode section has the cascoded mirror, its bias branch and the start-up
+    that senses VREF, as in the netlist.
     """
     if "cascode" not in design:
         if "bias" in design:
             raise DesignError("design: bias: there is no cascode section for it to bias")
         return None
-    for path, model in ((("cascode",), "sg13_hv_pmos"), (("bias", "sink"), "sg13_hv_nmos"),
-                        (("bias", "diode"), "sg13_hv_pmos")):
+    for path, model in ((("cascode",), "sg13_hv_pmos"), (("bias", "sink"), "sg13_hv_nmos")):
         if field(design, *path, "device") != model:
             raise DesignError(f"design: {'.'.join(path)}.device: {field(design, *path, 'device')!r} is not {model}")
     count(design, "cascode", "fingers")
@@ -136,32 +135,35 @@ def devices(design):
     if cascoded is None:
         legs = [("P0", p0, "PG"), ("P1", k, "A"), ("P2", 1, "B"), ("P3", 1, "VREF"), ("P4", tail, "TAIL")]
         pmos = [sum((transistors(design, mirror, name, units, drain, "PG", "VDD") for name, units, drain in legs), [])]
-        well = ""
     else:
         # leg name, units, head net between mirror and cascode unit, cascode drain
-        legs = [("P0", p0, "H0", "PG"), ("P1", k, "HA", "A"), ("P2", 1, "HB", "B"), ("P3", 1, "HC", "VREF")]
+        legs = [("P0", p0, "PG", None), ("P1", k, "HA", "A"), ("P2", 1, "HB", "B"), ("P3", 1, "HC", "VREF")]
         legs.append(("P4", tail, "HT", "TAIL") if cascoded else ("P4", tail, "TAIL", None))
         pmos = [
             sum((transistors(design, mirror, name, units, head, "PG", "VDD") for name, units, head, _ in legs), []),
             sum((transistors(design, ("cascode",), name + "C", units, drain, "PC", head)
                  for name, units, head, drain in legs if drain), []),
-            transistors(design, ("bias", "diode"), "PB", 1, "PC", "PC", "VDD"),
+            transistors(design, mirror, "PB", 1, "PM", "PM", "VDD")
+            + transistors(design, ("cascode",), "PD", 1, "PC", "PC", "PM")
+            + transistors(design, mirror, "P5", 1, "NS", "PG", "VDD"),
         ]
-        well = "TAIL"
     pmos += [
-        transistors(design, ("pair",), "MA", pairs, "D1", "A", "TAIL", well)
-        + transistors(design, ("pair",), "MB", pairs, "O1", "B", "TAIL", well),
+        transistors(design, ("pair",), "MA", pairs, "D1", "A", "TAIL")
+        + transistors(design, ("pair",), "MB", pairs, "O1", "B", "TAIL"),
         transistors(design, ("startup", "pullup"), "S1", 1, "X", "VSS", "VDD"),
     ]
     nmos = [
         transistors(design, ("load",), "NA", count(design, "load", "units"), "D1", "D1", "VSS")
         + transistors(design, ("load",), "NB", count(design, "load", "units"), "O1", "D1", "VSS"),
         transistors(design, ("second",), "N2", count(design, "second", "units"), "PG", "O1", "VSS"),
-        transistors(design, ("startup", "sense"), "S2", 1, "X", "A", "VSS"),
+        transistors(design, ("startup", "sense"), "S2", 1, "X", "A" if cascoded is None else "VREF", "VSS"),
         transistors(design, ("startup", "pulldown"), "S3", 1, "PG", "X", "VSS"),
     ]
     if cascoded is not None:
-        nmos.append(transistors(design, ("bias", "sink"), "NC", 1, "PC", "D1", "VSS"))
+        nmos.append(transistors(design, ("bias", "sink"), "N5", 1, "NS", "NS", "VSS")
+                    + transistors(design, ("bias", "sink"), "NC", 1, "PC", "NS", "VSS"))
+        nmos.append(transistors(design, ("startup", "pulldown"), "S4", 1, "PC", "X", "VSS")
+                    + transistors(design, ("startup", "charge"), "S7", 1, "VDD", "X", "O1"))
     if bypass(design) == "sg13_hv_nmos":
         nmos.append(transistors(design, ("bypass",), "M4", count(design, "bypass", "count"), "VREF", "TAP", "C"))
     return pmos, nmos

@@ -73,7 +73,7 @@ test matching-deck {the MOS group's deck has its seed, the kit sections, the sig
             ".lib [file join $models cornerRES.lib] res_typ" \
             ".lib [file join $models cornerCAP.lib] cap_typ" \
             ".lib [file join $models cornerHBT.lib] hbt_typ" \
-            ".option reltol=1e-4" ".temp 27" ".param vdd=3.3" ".include $netlist"]] \
+            ".option $cabin::ngspice::options" ".temp 27" ".param vdd=3.3" ".include $netlist"]] \
         [string equal [join [lrange $lines 10 end] \n] $body] \
         [regexp {echo "vref_mv = } $deck]
 } -result {1 1 1}

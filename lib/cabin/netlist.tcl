@@ -75,22 +75,23 @@ proc cabin::netlist::sized {design path models} {
     }
 }
 
-# A design with a cascode section has the cascoded mirror, its bias branch and the pair's body
-# on TAIL. Without one it is the first block's netlist: a simple mirror and the pair's body on VDD.
+# A design with a cascode section has the cascoded mirror, its bias branch and the start-up that
+# senses VREF. Without one it is the first block's netlist: a simple mirror and a start-up that
+# senses node A.
 proc cabin::netlist::check {design} {
     set required {
         {hbt N} {hbt K} {hbt M1} {hbt M3} {resistor r1_units} {resistor r2_units}
         {mirror p0_units} {mirror tail_units} {pair units} {load units} {second units}
         {mirror fingers} {pair fingers} {load fingers} {second fingers}
     }
-    set optional {{startup pullup fingers} {startup sense fingers} {startup pulldown fingers}}
+    set optional {{startup pullup fingers} {startup sense fingers} {startup pulldown fingers} {startup charge fingers}}
     if {[dict exists $design bypass]} {
         lappend required {bypass tap_units} {bypass count}
     }
     set cascoded [dict exists $design cascode]
     if {$cascoded} {
         lappend required {cascode fingers}
-        lappend optional {bias sink fingers} {bias diode fingers}
+        lappend optional {bias sink fingers}
     }
     foreach path [concat $required $optional] {
         if {![dict exists $design {*}$path]} {
@@ -129,7 +130,7 @@ proc cabin::netlist::check {design} {
     if {$cascoded} {
         sized $design cascode sg13_hv_pmos
         sized $design {bias sink} sg13_hv_nmos
-        sized $design {bias diode} sg13_hv_pmos
+        sized $design {startup charge} sg13_hv_nmos
         if {![dict exists $design cascode tail_units]} {
             error "design: cascode.tail_units: missing" {} {CABIN DESIGN}
         }
@@ -174,8 +175,9 @@ proc cabin::netlist::bandgap {design} {
     set tail [dict get $mirror tail_units]
     if {[dict exists $design cascode]} {
         set cascode [dict get $design cascode]
-        mos out P0 $p0 H0 PG VDD VDD $mirror
-        mos out P0C $p0 PG PC H0 VDD $cascode
+        # P0 stays a plain diode, so its VSD is VSG; PB, a copy of a mirror unit, sets the legs' VSD
+        # to the same VSG under their cascodes
+        mos out P0 $p0 PG PG VDD VDD $mirror
         mos out P1 $k HA PG VDD VDD $mirror
         mos out P1C $k A PC HA VDD $cascode
         mos out P2 1 HB PG VDD VDD $mirror
@@ -189,17 +191,20 @@ proc cabin::netlist::bandgap {design} {
             mos out P4 $tail TAIL PG VDD VDD $mirror
         }
 
+        # one unit current of its own leg, so the bias stays off the amplifier's nodes
         lappend out "* cascode bias"
-        mos out NC 1 PC D1 VSS VSS [dict get $design bias sink]
-        mos out PB 1 PC PC VDD VDD [dict get $design bias diode]
-        set well TAIL
+        mos out P5 1 NS PG VDD VDD $mirror
+        mos out N5 1 NS NS VSS VSS [dict get $design bias sink]
+        mos out NC 1 PC NS VSS VSS [dict get $design bias sink]
+        # PD repeats a cascode unit with its body on VDD, so the cascodes' body effect drops out
+        mos out PB 1 PM PM VDD VDD $mirror
+        mos out PD 1 PC PC PM VDD $cascode
     } else {
         mos out P0 $p0 PG PG VDD VDD $mirror
         mos out P1 $k A PG VDD VDD $mirror
         mos out P2 1 B PG VDD VDD $mirror
         mos out P3 1 VREF PG VDD VDD $mirror
         mos out P4 $tail TAIL PG VDD VDD $mirror
-        set well VDD
     }
 
     lappend out "* core"
@@ -229,17 +234,28 @@ proc cabin::netlist::bandgap {design} {
 
     lappend out "* error amplifier"
     set pairs [dict get $design pair units]
-    mos out MA $pairs D1 A TAIL $well [dict get $design pair]
-    mos out MB $pairs O1 B TAIL $well [dict get $design pair]
+    mos out MA $pairs D1 A TAIL VDD [dict get $design pair]
+    mos out MB $pairs O1 B TAIL VDD [dict get $design pair]
     set loads [dict get $design load units]
     mos out NA $loads D1 D1 VSS VSS [dict get $design load]
     mos out NB $loads O1 D1 VSS VSS [dict get $design load]
     mos out N2 [dict get $design second units] PG O1 VSS VSS [dict get $design second]
 
+    # With the cascoded mirror the start-up senses VREF, which stays near 0.1 V in the
+    # zero-current state, rather than node A, whose VBE is high at a few percent of the leg
+    # current in the cold. It pulls PG and PC down and charges O1, so the large capacitor there
+    # does not hold N2 off.
     lappend out "* start-up"
     mos out S1 1 X VSS VDD VDD [dict get $startup pullup]
-    mos out S2 1 X A VSS VSS [dict get $startup sense]
-    mos out S3 1 PG X VSS VSS [dict get $startup pulldown]
+    if {[dict exists $design cascode]} {
+        mos out S2 1 X VREF VSS VSS [dict get $startup sense]
+        mos out S3 1 PG X VSS VSS [dict get $startup pulldown]
+        mos out S4 1 PC X VSS VSS [dict get $startup pulldown]
+        mos out S7 1 VDD X O1 VSS [dict get $startup charge]
+    } else {
+        mos out S2 1 X A VSS VSS [dict get $startup sense]
+        mos out S3 1 PG X VSS VSS [dict get $startup pulldown]
+    }
 
     lappend out "* compensation"
     foreach {key name plus minus} {miller CM O1 PG supply CS VDD PG output CO O1 VSS} {
