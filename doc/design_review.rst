@@ -60,10 +60,14 @@ Findings of the first review
        the ``.op`` VREF. The sweep is preceded by ``reset``: without it ngspice started the
        0 V point from the transient's final state and, with ff devices, walked along a false
        solution that ended 55 % to 140 % away from the operating point (Q2 at 0.05 V
-       carrying the whole leg current). The loop-broken equilibrium count and the planted
-       fault are not built yet.
-     - startup bench at every corner (startup_time, no_zero_state). Equilibrium study and
-       fault: not covered yet.
+       carrying the whole leg current). ``bin/cabin equilibria`` breaks the loop at the leg
+       gates and counts the equilibria at tt, slow_cold and fast_cold. On the sized schematic
+       it finds one, stable, at every corner with and without the start-up, so at these
+       corners the planted fault is a listed miss. Without the start-up the answer rests on
+       the region where the legs carry less than 1 pA, which ngspice solves only with a shunt
+       of 1e12 ohm on every node. The fault itself is not built yet.
+     - startup bench at every corner (startup_time, no_zero_state); ``bin/cabin equilibria``
+       and ``tests/startup.test``. Fault: not covered yet.
    * - DR5
      - The views step read report.json, which does not exist before sign-off on a clean clone.
      - medium
@@ -93,7 +97,10 @@ Findings of the first review
        27 C to 50 C. With the small tap that the minimax leaves (p = 0.29) the clamp lies
        far above 1.1 V, so the hot end, where I x R2 is largest, is the tightest.
      - vce rows of every bench at every corner; ``size-overshoot-bypass`` (overshoot against
-       the prediction's leg C). The start-up current limit itself: not covered yet.
+       the prediction's leg C). ``cabin::startup::size`` checks the start-up current against
+       these factors from the gm/ID tables (``tests/startup.test``). With the tables of the
+       first gm/ID characterisation it refuses: the narrowest S3 of the table lengths (0.3/32
+       um) carries 5.1 uA with X and PG at 3.6 V (ff, 27 C) against 3.5 uA allowed.
 
 Cases of the second review
 --------------------------

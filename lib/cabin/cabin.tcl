@@ -54,7 +54,8 @@ proc cabin::options {command argv defaults} {
 
 proc cabin::usage {} {
     return "usage: cabin spec FILE | cabin characterise ... | cabin fit ... | cabin predict ...\
-        | cabin size ... | cabin proof ... | cabin report ... | cabin matching ... | cabin netlist ... | cabin layout ..."
+        | cabin size ... | cabin proof ... | cabin report ... | cabin matching ... | cabin netlist ...\
+        | cabin layout ... | cabin equilibria ..."
 }
 
 proc cabin::dispatch {argv} {
@@ -71,6 +72,9 @@ proc cabin::dispatch {argv} {
                 error "$command: not built"
             }
             ${command}::main $argv
+        }
+        equilibria {
+            startup::main $argv
         }
         default {
             error [usage]
@@ -93,7 +97,7 @@ proc cabin::main {argv} {
 }
 
 apply {{dir} {
-    foreach f {spec ngspice corners characterise fit predict size proof report matching netlist layout} {
+    foreach f {spec ngspice corners characterise mos fit predict size proof report matching netlist layout startup} {
         set path [file join $dir $f.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

@@ -38,6 +38,7 @@ design of the first whole block is kept as a test case (`tests/cases/bandgap.sta
 | `cabin matching` | netlist extracted by signoff, sizing terms of `build/design/bandgap.json` | `build/matching/split.json`: VREF sigma over 200 seeds for each device group, against the predicted terms |
 | `cabin netlist` | design | `cells/bandgap.spice` |
 | `cabin layout` | design | `build/gds/bandgap.gds` |
+| `cabin equilibria [-netlist N]` | design (or netlist N), corners tt, slow_cold and fast_cold of `signoff/bandgap.toml` | `build/equilibria/equilibria.json`: the equilibria with PG broken at the leg gates, with and without the start-up |
 
 ## Set-up
 
