@@ -18,6 +18,7 @@ let vce_bypass = (v(vref) - v(xdut.c))
 let vce_op = (vce_op + vce_c + abs(vce_op - vce_c)) / 2
 let vce_op = (vce_op + vce_bypass + abs(vce_op - vce_bypass)) / 2
 set vce_op = "$&vce_op"
+set vr2_op = "$&vce_bypass"
 
 * ramp from all nodes at zero
 tran 20n 200u uic
@@ -31,6 +32,10 @@ let vce_bypass = vecmax(v(vref) - v(xdut.c))
 let vce_tran = (vce_tran + vce_c + abs(vce_tran - vce_c)) / 2
 let vce_tran = (vce_tran + vce_bypass + abs(vce_tran - vce_bypass)) / 2
 set vce_tran = "$&vce_tran"
+
+* leg C's largest current in the ramp as a multiple of its operating one, from I x R2
+let overshoot = vce_bypass / $vr2_op
+set overshoot = "$&overshoot"
 set t_settle = "$&t_settle"
 
 * each step starts from the last solution, so a zero-current state is kept.
@@ -54,5 +59,6 @@ echo "vref_op_v = $vref_op"
 echo "t_settle_us = $t_settle"
 echo "zero_state_error_pct = $&zero_state"
 echo "vce_max_v = $&vce"
+echo "leg_c_overshoot = $overshoot"
 .endc
 .end

@@ -27,11 +27,12 @@ Findings of the first review
        sinking the current of the diode-connected P0. Input A goes to the diode side and B to
        the output side, which gives negative feedback because node B moves more than node A
        for a change of leg current (R1 is in series with Q2). The tool does not derive the
-       sign yet.
+       sign yet. ``bin/cabin size`` computes the loop gain of the amplifier it copies in by
+       hand from our own gm/ID tables, at every corner and at -40, 27 and 125 C.
      - line bench at every corner (line_regulation row); loop bench at every corner
-       (loop_gain and phase_margin rows, our own targets of 66 dB and 45 degrees). On the
-       schematic the loop misses both at every corner, with 53.8 dB to 61.0 dB and 28.6 to
-       37.7 degrees at a unity gain near 300 kHz.
+       (loop_gain and phase_margin rows, our own targets of 66 dB and 45 degrees), which the
+       hand-picked amplifier misses; ``bin/cabin report`` holds the hand loop gain at tt
+       against the loop bench within 3 dB (``report-loop-*``).
    * - DR2
      - The flattest VREF of this kit is about 1.04 V, so 35 ppm/C is a 6 mV box, and a G set on
        the typical curve misses at the crossing of hbt wcs with res bcs.
@@ -49,9 +50,15 @@ Findings of the first review
      - At 60 dB of loop gain the line regulation is 2.9 mV/V and PSRR at 1 kHz is only 0.6 dB
        above its row.
      - high
-     - Not built yet: no cascodes. PG is referenced to VDD through P0 and the capacitor from
-       VDD to PG. The loop gain now has a row of its own (66 dB at 1 Hz), which the current
-       amplifier misses.
+     - Not built in the signed-off block. The netlist and layout build a cascoded mirror for a
+       design with a ``cascode`` section (legs A, B and C cascoded, their VSD set to P0's
+       VSG by a copy of a mirror unit under a copy of a cascode unit), and
+       ``lib/cabin/amplifier.tcl`` sizes such an amplifier by gm/ID. That design was not
+       adopted. On its schematic the rejection at 1 kHz reached 60 dB to 80 dB, but with the
+       pair's body on TAIL the operating point failed to converge at several corners, with
+       the body on VDD and a large pair the rejection fell to 34 dB, and with the sized
+       amplifier the schematic-corrected worst box rose to 35.7 ppm/C (row 35 ppm/C). A
+       Miller capacitor from O1 to PG, which follows VDD, also fed the supply into O1.
      - line and psrr rows at every corner; loop_gain row of the loop bench.
    * - DR4
      - Start-up checks could not catch a removed start-up device, because the transient from
@@ -63,11 +70,14 @@ Findings of the first review
        0 V point from the transient's final state and, with ff devices, walked along a false
        solution that ended 55 % to 140 % away from the operating point (Q2 at 0.05 V
        carrying the whole leg current). ``bin/cabin equilibria`` breaks the loop at the leg
-       gates and counts the equilibria at tt, slow_cold and fast_cold. On the sized schematic
-       it finds one, stable, at every corner with and without the start-up, so at these
-       corners the planted fault is a listed miss. Without the start-up the answer rests on
-       the region where the legs carry less than 1 pA, which ngspice solves only with a shunt
-       of 1e12 ohm on every node. The fault itself is not built yet.
+       gates and counts the equilibria at tt, slow_cold and fast_cold, with and without the
+       start-up. On the block's schematic it found one, stable, at every corner both ways:
+       without the start-up the returned PG stays 16 mV to 76 mV short of the driven one
+       where the legs carry about 1 pA, and ngspice solves that region only with a shunt of
+       1e12 ohm on every node. The planted fault ``startup_removed`` (netlist and layout) is
+       caught all the same: without the start-up the startup bench's DC sweep from 0 V ended
+       6.1 %, 51.5 % and 56.0 % off the operating point at tt, slow_cold and fast_cold on the
+       schematic, so its entry names the no_zero_state row.
      - startup bench at every corner (startup_time, no_zero_state); ``bin/cabin equilibria``
        and ``tests/startup.test``. Fault: not covered yet.
    * - DR5
@@ -181,7 +191,9 @@ Findings after the first whole block
      - The tool measures the per-instance VBE sigma itself over 300 fixed seeds: 2.70 mV
        with a standard error of 0.11 mV at 100 nA. The sizing predicts the HBT and resistor
        terms from it (2.66 mV and 0.48 mV for the sized block) and leaves 1.89 mV of the
-       3.3 mV design target to the MOS devices, which the next step sizes. ``bin/cabin
+       3.3 mV design target to the MOS devices. The tool also measures the hv MOS Pelgrom
+       constants on its own seeded device pairs (300 seeds), which the amplifier search of
+       ``lib/cabin/amplifier.tcl`` uses; its design is not adopted (DR3). ``bin/cabin
        matching`` splits the sigma by device group on the extracted block, outside CI.
      - ``fit-vbe-sigma-hand``, ``fit-matching-second``, ``size-hbt-term`` (against the
        2.81 mV measured on the first block); mc_sigma row; ``make matching``.

@@ -110,7 +110,7 @@ test char-gm-id-deck {one hv device for each length, VGS swept at each VDS} -bod
 } -result {{{X0 m0 g 0 0 sg13_hv_nmos w=10u l=0.5u ng=1} {X1 m1 g 0 0 sg13_hv_nmos w=10u l=1u ng=1}\
 {X2 m2 g 0 0 sg13_hv_nmos w=10u l=2u ng=1} {X3 m3 g 0 0 sg13_hv_nmos w=10u l=4u ng=1}\
 {X4 m4 g 0 0 sg13_hv_nmos w=10u l=8u ng=1} {X5 m5 g 0 0 sg13_hv_nmos w=10u l=16u ng=1}\
-{X6 m6 g 0 0 sg13_hv_nmos w=10u l=32u ng=1}} {{.lib cornerMOShv.lib mos_ss} {.temp -40}}\
+{X6 m6 g 0 0 sg13_hv_nmos w=10u l=20u ng=1} {X7 m7 g 0 0 sg13_hv_nmos w=10u l=32u ng=1}} {{.lib cornerMOShv.lib mos_ss} {.temp -40}}\
 {{foreach vds 0.3 0.6 1.2 2.0}} {{dc vg 0 3.3 0.01}}\
 {{save i(vm4) @n.x4.nsg13_hv_nmos[gm] @n.x4.nsg13_hv_nmos[gds] @n.x4.nsg13_hv_nmos[cgg]}}}
 
@@ -118,7 +118,7 @@ test char-gm-id-deck-pmos {the pFET runs with its drain and gate below its sourc
     set deck [cabin::characterise::gm_id_deck $spec pmos tt 27]
     regexp -all -inline -line {^V[dgm][0-9]? .*$} $deck
 } -result {{Vd 0 d 0.3} {Vg 0 g 0} {Vm0 m0 d 0} {Vm1 m1 d 0} {Vm2 m2 d 0} {Vm3 m3 d 0} {Vm4 m4 d 0}\
-{Vm5 m5 d 0} {Vm6 m6 d 0}}
+{Vm5 m5 d 0} {Vm6 m6 d 0} {Vm7 m7 d 0}}
 
 test char-pair-deck {a mismatch sample holds every pair at its own seed} -body {
     set deck [cabin::characterise::pair_deck $spec 42 {{nmos 2 2 1e-6 1.5} {pmos 10 40 2e-7 1.6}}]

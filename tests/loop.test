@@ -108,12 +108,12 @@ test loop-break-short-line {an NMOS line with three nodes fails} -body {
     failure {cabin::loop::break_loop $text bandgap}
 } -match glob -result {cannot read the NMOS line 'XN2_1 PG O1 VSS sg13_hv_nmos*}
 
-test loop-same-point {VREF 0.9 uV from the closed loop's passes, either way} -body {
-    list [cabin::loop::same_point 1.0400009 1.04] [cabin::loop::same_point 1.04 1.0400009]
+test loop-same-point {VREF 0.49 mV from the closed loop's passes, either way} -body {
+    list [cabin::loop::same_point 1.04049 1.04] [cabin::loop::same_point 1.04 1.04049]
 } -result {{} {}}
 
-foreach {name broken closed} {above 1.0400011 1.04 below 1.04 1.0400011} {
-    test loop-moved-point-$name "VREF 1.1 uV from the closed loop's fails, broken $name closed" -body {
+foreach {name broken closed} {above 1.04051 1.04 below 1.04 1.04051} {
+    test loop-moved-point-$name "VREF 0.51 mV from the closed loop's fails, broken $name closed" -body {
         failure {cabin::loop::same_point $broken $closed}
     } -match glob -result {VREF is * V with the loop broken and * V closed, so the break moved the operating point}
 }

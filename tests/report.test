@@ -59,4 +59,27 @@ test report-agree {a bench figure a factor of two off its own table fails} -body
         [failure {cabin::report::agree [expr {2 * $box}] $table x}]
 } -result {9.687 {x: the bench prints 19.375 ppm/C, its table gives 9.687 ppm/C}}
 
+# hand loop gain against the loop bench
+
+proc loop_design {db} {
+    return [dict create sizing [dict create amplifier [dict create loop_gain_tt_db $db]]]
+}
+
+test report-loop-inside {2.99 dB apart in either sense passes} -body {
+    set values [dict create {loop_gain tt} {70.00 extracted}]
+    list [string match "*2.99 dB apart*" [cabin::report::loop_check [loop_design 72.99] $values]] \
+        [string match "*2.99 dB apart*" [cabin::report::loop_check [loop_design 67.01] $values]]
+} -result {1 1}
+
+test report-loop-outside {3.01 dB apart in either sense fails} -body {
+    set values [dict create {loop_gain tt} {70.00 extracted}]
+    list [catch {cabin::report::loop_check [loop_design 73.01] $values}] \
+        [catch {cabin::report::loop_check [loop_design 66.99] $values}]
+} -result {1 1}
+
+test report-loop-missing {a design without the hand figure, or a table without the bench's, fails} -body {
+    list [catch {cabin::report::loop_check {} [dict create {loop_gain tt} {70 extracted}]} a] $a \
+        [catch {cabin::report::loop_check [loop_design 70] [dict create {tc_box tt} {9 extracted}]} b] $b
+} -result {1 {design: sizing.amplifier.loop_gain_tt_db: missing; run bin/cabin size} 1 {the sign-off's table has no loop_gain at tt}}
+
 cleanupTests

@@ -45,14 +45,20 @@ namespace eval cabin::amplifier {
 
     # The pair's body is on VDD, so its gate-to-body capacitance couples the supply into node B,
     # the high-impedance input. In our runs a pair of 2760 um2 a device gave 34 dB of rejection at
-    # 1 kHz and one of 320 um2 about 61 dB; with the body on TAIL instead, the operating point
-    # failed to converge at several corners. The pair's gate area is held to this.
-    variable pair_area_um2 400
+    # 1 kHz and one of 320 um2 about 60 dB; with the body on TAIL instead, the operating point
+    # failed to converge at several corners. The pair's gate area is held to this, which keeps
+    # about 5 dB of the 60 dB above the 50 dB row.
+    variable pair_area_um2 600
 
     # The mirror's gate area on PG sets the loop's second pole. By the hand estimate below, a
     # pole of 0.67 MHz left 41 to 51 degrees of phase margin in our runs of the schematic, and
-    # larger mirrors lost it quickly, so the units are kept to a pole of at least this.
-    variable pg_pole_hz 6e5
+    # larger mirrors lost it quickly, so the units are kept to a pole of at least this. It is
+    # set a little lower than that, so that the mirror's matching does not fall with the unit
+    # current.
+    variable pg_pole_hz 5e5
+
+    # Choices handed on in order of preference
+    variable ranked_count 40
 
     # Widest finger drawn; wider devices get more fingers
     variable finger_um 20
@@ -308,11 +314,13 @@ proc cabin::amplifier::db {ratio} {
     return [expr {20 * log10($ratio)}]
 }
 
-# The whole amplifier and mirror: the least gate area whose MOS terms meet the budget, whose
-# hand loop gain meets its target at every point, with the tail cascoded where it fits.
-# GAINS holds error_gain (VREF per volt of dVBE error), vr2 (I x R2) and nvt at tt and 27 C.
+# The whole amplifier and mirror, ranked: the least gate area whose MOS terms meet the budget
+# (or else the least MOS term), whose hand loop gain meets its target at every point, with the
+# tail cascoded where it fits. GAINS holds error_gain (VREF per volt of dVBE error), vr2
+# (I x R2) and nvt at tt and 27 C.
 proc cabin::amplifier::size {char char_dir design corners resistor_mv gains} {
     variable pair_area_um2
+    variable ranked_count
     variable mos_with_resistors_mv
     variable loop_gain_db
     variable margin_v
@@ -392,44 +400,54 @@ proc cabin::amplifier::size {char char_dir design corners resistor_mv gains} {
     }
     set stages [lsort -real -index [expr {[lsearch [lindex $stages 0] area] + 1}] $stages]
 
-    # least total area over both within the budget, or else the least MOS term
-    set best {}
-    set closest {}
+    # ranked: the least total area within the budget, or else the least MOS term
+    set within {}
+    set beyond {}
+    set m 0
     foreach mirror $mirrors {
+        set n 0
         foreach stage $stages {
             set mos [cabin::size::rss [dict get $mirror leg_c_mv] [dict get $mirror leg_a_mv] \
                 [dict get $stage amplifier_mv]]
             set area [expr {[dict get $mirror area] + [dict get $stage area]}]
             if {$mos > $budget} {
-                if {$closest ne "" && $mos >= [dict get $closest mos_mv]} {
-                    continue
-                }
-                if {![catch {joint $points $mirror $stage $target} joined]} {
-                    set closest [dict create area $area mirror $mirror stage $stage mos_mv $mos joint $joined]
-                }
-                continue
+                lappend beyond [list $mos $area $m $n]
+            } else {
+                lappend within [list $area $mos $m $n]
             }
-            if {$best ne "" && $area >= [dict get $best area]} {
-                break
-            }
-            if {[catch {joint $points $mirror $stage $target} joined]} {
-                continue
-            }
-            set best [dict create area $area mirror $mirror stage $stage mos_mv $mos joint $joined]
+            incr n
+        }
+        incr m
+    }
+    if {[llength $within] > 0} {
+        set order [lsort -real -index 0 $within]
+        set key {area mos}
+    } else {
+        set order [lsort -real -index 0 $beyond]
+        set key {mos area}
+        puts [format "  no amplifier meets %.3f mV of MOS mismatch with the pair held to %g um2;\
+            the least terms are taken" $budget $pair_area_um2]
+    }
+    set ranked {}
+    foreach entry $order {
+        lassign $entry first second m n
+        lassign [list $first $second] [lindex $key 0] [lindex $key 1]
+        set mirror [lindex $mirrors $m]
+        set stage [lindex $stages $n]
+        if {[catch {joint $points $mirror $stage $target} joined]} {
+            continue
+        }
+        lappend ranked [parts [dict create area $area mirror $mirror stage $stage mos_mv $mos \
+            joint $joined budget_mv $budget]]
+        if {[llength $ranked] >= $ranked_count} {
             break
         }
     }
-    if {$best eq ""} {
-        if {$closest eq ""} {
-            fail [format "no amplifier gives %.0f dB of loop gain at every corner with its devices\
-                saturated" $loop_gain_db]
-        }
-        puts [format "  no amplifier meets %.3f mV of MOS mismatch with the pair held to %g um2;\
-            the least, %.3f mV, is taken" $budget $pair_area_um2 [dict get $closest mos_mv]]
-        set best $closest
+    if {[llength $ranked] == 0} {
+        fail [format "no amplifier gives %.0f dB of loop gain at every corner with its devices\
+            saturated" $loop_gain_db]
     }
-    dict set best budget_mv $budget
-    return [parts $best]
+    return $ranked
 }
 
 # Checks that need both the mirror and the stages: N2 and the cascode bias sink saturated, the
@@ -542,6 +560,7 @@ proc cabin::amplifier::print {parts} {
 # dominant pole is set at O1 to ground instead.
 namespace eval cabin::amplifier {
     variable output_sides {100 110 120}
+
     variable supply_side 10
     variable phase_margin_deg 45
 }
@@ -610,4 +629,100 @@ proc cabin::amplifier::compensate {design corners root} {
         largest margin, %.1f degrees at %s, is kept" [lindex $output_sides end] $phase_margin_deg \
         [lindex $best 2] [lindex $best 3]]
     return [lrange $best 0 1]
+}
+
+# Loop gain by hand of the amplifier that DESIGN holds, at every corner and temperature of the
+# checks: the same expression as the search's, with each device's own width and current
+proc cabin::amplifier::hand {char char_dir design corners} {
+    set tables [tables $char_dir]
+    set points [points $char $design $corners]
+    set p0 [dict get $design mirror p0_units]
+    set share [expr {[dict get $design mirror tail_units] / 2.0}]
+    set least Inf
+    set where ""
+    set typical ""
+    foreach point $points {
+        set pmos [table $tables sg13_hv_pmos [dict get $point process]]
+        set nmos [table $tables sg13_hv_nmos [dict get $point process]]
+        set temp [dict get $point temp]
+        set i [dict get $point current]
+        set main [bias $pmos [dict get $design mirror l_um] [dict get $design mirror w_um] $temp 1.2 $i]
+        set second [bias $nmos [dict get $design second l_um] \
+            [expr {[dict get $design second w_um] * [dict get $design second units]}] $temp 1.2 [expr {$p0 * $i}]]
+
+        # NB at its own VDS, O1, which N2's VGS sets. The pair's body is on VDD, and its body
+        # effect, which the tables (body on source) leave out, lifts TAIL: at tt the schematic
+        # puts 0.9 V across MB. The pair is taken at the tables' 1.2 V, the nearest above it.
+        set o1 [dict get $second vgs]
+        set wp [expr {[dict get $design pair w_um] * [dict get $design pair units]}]
+        set pair [bias $pmos [dict get $design pair l_um] $wp $temp 1.2 [expr {$share * $i}]]
+        set load [bias $nmos [dict get $design load l_um] \
+            [expr {[dict get $design load w_um] * [dict get $design load units]}] $temp [vds $o1] \
+            [expr {$share * $i}]]
+        set gds [expr {max(1e-4, [dict get $pair gds_id] + [dict get $load gds_id])}]
+        set stage [dict create first_gain [expr {[dict get $pair gm_id] / $gds}] \
+            second_gm_id [dict get $second gm_id] second_gds_id [dict get $second gds_id]]
+        set gain [loop_gain $main $stage $point]
+        if {$gain < $least} {
+            set least $gain
+            set where "[dict get $point corner], [dict get $point temp] C"
+        }
+        if {[dict get $point corner] eq "tt" && [dict get $point temp] == 27} {
+            set typical $gain
+        }
+    }
+    if {$typical eq ""} {
+        fail "no typical corner at 27 C among the corners"
+    }
+    return [dict create loop_gain_tt_db [db $typical] loop_gain_least_db [db $least] loop_gain_least_at $where]
+}
+
+# A VDS inside the tables' range
+proc cabin::amplifier::vds {value} {
+    return [expr {min(2.0, max(0.3, $value))}]
+}
+
+# The cascoded amplifier that the search finds for a sized design, with its compensation on our
+# own loop-gain runs of the schematic. A study outside the flow: bin/cabin size does not adopt it
+# (see doc/design_review.rst, DR3), and it writes the design it found to -out.
+proc cabin::amplifier::main {argv} {
+    set options [cabin::options amplifier $argv [dict create \
+        -design [file join $::cabin::root build design bandgap.json] \
+        -char [file join $::cabin::root build char] \
+        -config [file join $::cabin::root signoff bandgap.toml] \
+        -crossings [file join $::cabin::root spec crossings.toml] \
+        -out [file join $::cabin::root build amplifier bandgap.json] \
+        -root $::cabin::root]]
+    set design [cabin::netlist::read_design [dict get $options -design]]
+    set char [cabin::predict::load [dict get $options -char]]
+    set corners [cabin::corners::read [dict get $options -config]]
+    dict for {name corner} [cabin::corners::read [dict get $options -crossings]] {
+        dict set corners $name $corner
+    }
+    foreach key {resistor_sigma_mv} {
+        if {![dict exists $design sizing $key]} {
+            fail "[dict get $options -design]: no sizing.$key; run bin/cabin size"
+        }
+    }
+    # gains at tt and 27 C, as the sizing takes them
+    set points [points $char $design $corners]
+    set current [dict get [lindex $points [nominal $points]] current]
+    set hbt [dict get $design hbt]
+    set core [cabin::size::core_point $char [dict get $hbt N] [dict get $hbt K] [dict get $hbt M1] \
+        [dict get $hbt M3] $current]
+    set gain [expr {double([dict get $design resistor r2_units]) / [dict get $design resistor r1_units]}]
+    set nvt [dict get $core nvt]
+    set terms [dict create nvt $nvt vr2 [expr {$gain * [dict get $core dvbe]}] \
+        error_gain [cabin::size::error_gain $gain $nvt [dict get $core dvbe]]]
+    set ranked [size $char [dict get $options -char] $design $corners \
+        [dict get $design sizing resistor_sigma_mv] $terms]
+    set amplifier [lindex $ranked 0]
+    foreach key {mirror cascode bias pair load second} {
+        dict set design $key [dict get $amplifier $key]
+    }
+    print $amplifier
+    lassign [compensate $design $corners [dict get $options -root]] compensation
+    dict set design compensation $compensation
+    file mkdir [file dirname [dict get $options -out]]
+    puts [cabin::replace [dict get $options -out] [cabin::size::json $design]\n]
 }

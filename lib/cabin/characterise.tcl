@@ -31,7 +31,7 @@ namespace eval cabin::characterise {
 
     # gm/ID tables of the hv MOS devices
     variable gm_id_corners {tt ss ff}
-    variable gm_id_lengths {0.5 1 2 4 8 16 32}
+    variable gm_id_lengths {0.5 1 2 4 8 16 20 32}
     variable gm_id_width 10
     variable gm_id_vds {0.3 0.6 1.2 2.0}
     variable gm_id_vgs {0 3.3 0.01}

@@ -11,8 +11,10 @@ namespace eval cabin::loop {
     variable sweep "dec 20 0.1 100meg"
     variable gain_hz 1
 
-    # How far the broken loop's operating point may move VREF
-    variable vref_tolerance 1e-6
+    # How far the broken loop's operating point may move VREF. With reltol=1e-4 each run
+    # settles VREF only to about 0.1 mV, and on the extracted block at fast_hot_low the broken
+    # and the closed loop came 0.14 mV apart; a break that moves the point moves it by far more.
+    variable vref_tolerance 5e-4
 }
 
 proc cabin::loop::fail {message} {

@@ -20,7 +20,7 @@ namespace eval cabin::ngspice {
 
     # The options of the sign-off's [spice] table, so that our own runs of its benches solve
     # to the same tolerance
-    variable options {reltol=1e-4 rshunt=1e12}
+    variable options {reltol=1e-4}
 }
 
 # A bench deck at a corner on CELLS, with the kit's corner sections and a fixed seed where given

@@ -129,6 +129,27 @@ proc cabin::report::json {comparison} {
             [lindex [dict get $comparison worst_simulated] 0] tc_ppm [lindex [dict get $comparison worst_simulated] 1]]]]
 }
 
+# The loop gain at tt by hand from the gm/ID tables, which the sizing wrote, against the loop
+# bench on the extracted block. A factor of 1.4 either way is within the hand model's reach
+# (it leaves out the cascodes' and P0's output conductance); a factor of 2 is not.
+proc cabin::report::loop_check {design values {tolerance_db 3.0}} {
+    if {![dict exists $design sizing amplifier loop_gain_tt_db]} {
+        fail "design: sizing.amplifier.loop_gain_tt_db: missing; run bin/cabin size"
+    }
+    set hand [dict get $design sizing amplifier loop_gain_tt_db]
+    if {![dict exists $values {loop_gain tt}]} {
+        fail "the sign-off's table has no loop_gain at tt"
+    }
+    set bench [lindex [dict get $values {loop_gain tt}] 0]
+    set apart [expr {abs($bench - $hand)}]
+    set text [format "loop gain at tt: %.2f dB by hand, %.2f dB on the loop bench, %.2f dB apart\
+        (at most %.1f)" $hand $bench $apart $tolerance_db]
+    if {$apart > $tolerance_db} {
+        fail $text
+    }
+    return $text
+}
+
 proc cabin::report::main {argv} {
     set options [cabin::options report $argv [dict create \
         -design [file join $::cabin::root build design bandgap.json] \
@@ -142,7 +163,9 @@ proc cabin::report::main {argv} {
         fail "[dict get $options -design]: no prediction; run bin/cabin size"
     }
     set prediction [dict get $design prediction]
-    set simulated [simulated [values [dict get $options -values]] [dict keys $prediction]]
+    set values [values [dict get $options -values]]
+    puts [loop_check $design $values]
+    set simulated [simulated $values [dict keys $prediction]]
     set crossings [cabin::corners::read [dict get $options -crossings]]
     set simulated [dict merge $simulated [crossings $crossings [dict get $options -netlist] \
         [dict get $options -root]]]

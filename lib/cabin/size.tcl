@@ -816,24 +816,6 @@ proc cabin::size::run {options} {
     set limit [dict get $spec limits tc_ppm]
     lassign [pass $char $design $corners $temps {} $typical $r1_nominal $limit] candidates choice trial
     report_candidates "ideal amplifier" $candidates
-
-    # amplifier and mirror by gm/ID, for the counts of the ideal pass; the passes below keep it
-    set amplifier [amplifier $char [dict get $options -char] $array $trial $corners]
-    foreach key {mirror cascode bias pair load second} {
-        dict set design $key [dict get $amplifier $key]
-        dict set trial $key [dict get $amplifier $key]
-    }
-    lassign [cabin::amplifier::compensate $trial $corners [dict get $options -root]] compensation loops
-    dict set design compensation $compensation
-    dict set trial compensation $compensation
-    set loop_rows {}
-    dict for {name run} $loops {
-        puts [format "  loop at %-27s %.1f dB, phase margin %.1f degrees" $name [dict get $run gain_db] \
-            [dict get $run margin_deg]]
-        dict set loop_rows $name [dict create gain_db [dict get $run gain_db] margin_deg [dict get $run margin_deg]]
-    }
-    puts [format "  loop gain at tt: %.1f dB by hand from the tables, %.1f dB simulated" \
-        [dict get $amplifier report loop_gain_tt_db] [dict get $loops tt gain_db]]
     set settled 0
     for {set round 1} {$round <= $passes} {incr round} {
         set simulated [schematic $trial $corners [temperatures $spec $reference 1] [dict get $options -root]]
@@ -878,33 +860,13 @@ proc cabin::size::run {options} {
         overshoot_temp_c [lindex $least 2] overshoot_band_factor [lindex $banded 0] \
         overshoot_band_corner [lindex $banded 1] overshoot_band_temp_c [lindex $banded 2] \
         overshoot_vce_v $overshoot_vce_v]
-    dict set design sizing amplifier [dict get $amplifier report]
-    dict set design sizing loop $loop_rows
+    set hand [cabin::amplifier::hand $char [dict get $options -char] $design $corners]
+    puts [format "loop gain by hand from the gm/ID tables: %.1f dB at tt, 27 C; least %.1f dB at %s" \
+        [dict get $hand loop_gain_tt_db] [dict get $hand loop_gain_least_db] [dict get $hand loop_gain_least_at]]
+    dict set design sizing amplifier $hand
     dict set design prediction $rows
     dict set design corrections $offsets
     return $design
-}
-
-# Matching terms of the core at DESIGN's counts, for the amplifier's share of the budget
-proc cabin::size::core_terms {char array design} {
-    set unit [dict get $array unit]
-    set r1_units [dict get $design resistor r1_units]
-    set r2_units [dict get $design resistor r2_units]
-    set point [core_point $char [dict get $array N] [dict get $array K] [dict get $array M1] \
-        [dict get $array M3] [expr {[dict get $array dvbe_v] / ($r1_units * [dict get $unit r0_ohm])}]]
-    set gain [expr {double($r2_units) / $r1_units}]
-    set nvt [dict get $point nvt]
-    set vr2 [expr {$gain * [dict get $point dvbe]}]
-    return [dict create nvt $nvt vr2 $vr2 \
-        error_gain [error_gain $gain $nvt [dict get $point dvbe]] \
-        resistor_mv [expr {1e3 * [resistor_sigma [dict get $unit sigma] $r1_units $r2_units $vr2 $nvt]}]]
-}
-
-proc cabin::size::amplifier {char char_dir array design corners} {
-    set terms [core_terms $char $array $design]
-    set parts [cabin::amplifier::size $char $char_dir $design $corners [dict get $terms resistor_mv] $terms]
-    cabin::amplifier::print $parts
-    return $parts
 }
 
 proc cabin::size::counts_text {design} {

@@ -21,19 +21,23 @@ lifts VREF. A start-up circuit pulls PG down while node A is low. Every HBT is a
 instance, repeated rather than multiplied, because the kit's mismatch model gives each instance
 one area factor. The design notes and the review table are in `doc/`.
 
-A design with a `cascode` section gets a wide-swing cascoded mirror instead. Every unit of P0
-to P3 has a cascode unit of its own below it, P0 becomes diode-connected through its cascode,
-and the cascode gates share net PC, which a PMOS diode (PB) holds below VDD with the current of
-an nFET (NC) that mirrors the first-stage load. The input pair's body moves from VDD to TAIL.
-Without a `cascode` section the netlist is the simple mirror above, which is what the sized
-design and `tests/cases/bandgap.start.json` hold today.
+A design with a `cascode` section gets a cascoded mirror instead. Every unit of P1 to P3 has a cascode unit of its own below it, so legs A, B and C see the same VSD,
+while P0 stays a plain diode. The cascode gates share net PC, which the diodes PB (a copy of a
+mirror unit) and PD (a copy of a cascode unit) hold at VDD - VSG - VSG(cascode), so the main
+units' VSD equals P0's VSG and the cascodes' body effect drops out. Their current comes from a
+mirror unit of its own (P5) through the nFET diode N5, which NC repeats. The start-up then
+senses VREF instead of node A, pulls PC down beside PG, and charges O1 through S7. Without a
+`cascode` section the netlist is the simple mirror above, which is what the sized design holds
+today. `bin/cabin amplifier` searches a cascoded amplifier by gm/ID for the sized core and
+chooses its compensation on our own loop-gain runs; that design is a study and is not adopted
+(`doc/design_review.rst`, DR3).
 
 | Design key | Devices | Connection |
 |---|---|---|
-| `cascode` (device, w_um, l_um, fingers, tail_units) | P0C to P3C, one per mirror unit | drain on PG, A, B or VREF, gate on PC, source on H0, HA, HB or HC |
+| `cascode` (device, w_um, l_um, fingers, tail_units) | P1C to P3C, one per mirror unit, and PD | drain on A, B or VREF, gate on PC, source on HA, HB or HC |
 | `cascode.tail_units` | P4C, one per tail unit | 0 leaves the tail plain, `mirror.tail_units` cascodes it through HT, other values are refused |
-| `bias.sink` | NC | PC to VSS, gate on D1 |
-| `bias.diode` | PB | PC to VDD, gate on PC |
+| `bias.sink` | N5, NC | N5 a diode on NS fed by P5; NC from PC to VSS, gate on NS |
+| `startup.charge` | S7 | VDD to O1, gate on X |
 | `compensation.output` | CO | O1 to VSS |
 | `compensation.supply` | CS | VDD to PG |
 | `compensation.miller` | CM | O1 to PG |
@@ -41,10 +45,11 @@ design and `tests/cases/bandgap.start.json` hold today.
 Each capacitor is optional, but at least one must be given.
 
 `cabin size` sizes the core and the bypass branch from the specification and the tool's own
-characterisation of the kit (`doc/equations.md`, "Sizing"). The amplifier, mirrors, start-up
-circuit and compensation are still at hand-picked sizes (`spec/amplifier.json`), which the
-sizing copies into the design, and `signoff/pending` lists what is still open. The starting
-design of the first whole block is kept as a test case (`tests/cases/bandgap.start.json`).
+characterisation of the kit (`doc/equations.md`, "Sizing"), and computes the loop gain of the
+amplifier by hand from our own gm/ID tables. The amplifier, mirrors, start-up circuit and
+compensation are still at hand-picked sizes (`spec/amplifier.json`), which the sizing copies
+into the design, and `signoff/pending` lists what is still open. The starting design of the
+first whole block is kept as a test case (`tests/cases/bandgap.start.json`).
 
 | Command | Reads | Writes |
 |---|---|---|

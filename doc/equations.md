@@ -20,7 +20,7 @@ PDK=ihp-sg13g2, one thread and fixed seeds. The tables go to `build/char/` as CS
 | `matching.csv` | one npn13G2 at 100 nA and one rppd unit of each size, mismatch sections on | `.op` at 27 C for each of seeds 1 to 300 |
 | `bypass_npn_<corner>.csv` | npn13G2 as a split bypass, at hbt typ, bcs and wcs | VBE 0.1 V to 0.65 V, VCE 0.2 V to 1.2 V, every 5 C |
 | `bypass_nmos_<corner>.csv` | sg13_hv_nmos of 10/1 um as a split bypass, at mos tt, ss, ff, sf and fs | VGS 0 V to 0.8 V, VDS 0.2 V to 1.2 V, VSB 0.3 V to 0.8 V, every 5 C |
-| `mos_<device>_<corner>.csv` | sg13_hv_nmos and sg13_hv_pmos, W 10 um and L 0.5, 1, 2, 4, 8, 16 and 32 um, bulk on source, at mos tt, ss and ff | VGS (VSG) 0 V to 3.3 V in 10 mV, VDS (VSD) 0.3, 0.6, 1.2 and 2.0 V, at -40, 27 and 125 C |
+| `mos_<device>_<corner>.csv` | sg13_hv_nmos and sg13_hv_pmos, W 10 um and L 0.5, 1, 2, 4, 8, 16, 20 and 32 um, bulk on source, at mos tt, ss and ff | VGS (VSG) 0 V to 3.3 V in 10 mV, VDS (VSD) 0.3, 0.6, 1.2 and 2.0 V, at -40, 27 and 125 C |
 | `mos_matching.csv` | pairs of each hv device at 2/2, 4/16 and 10/40 um, mos_tt_mismatch | two `.op` at 27 C for each of seeds 1 to 300 |
 
 The current grid reaches below 5 nA because Q2 of the starting design runs at 4.9 nA an
@@ -198,6 +198,22 @@ predicted.
 The sizing also writes the largest leg C overshoot that keeps I x R2 below 1.1 V at every corner
 and temperature, for the start-up sizing: 1.90 times, at 125 C, and 2.38 times from 27 C to
 50 C.
+
+## Amplifier and mirror
+
+`bin/cabin amplifier` sizes a cascoded error amplifier and mirror for the sized core from the gm/ID tables. It is a study: `bin/cabin size` keeps the hand-picked amplifier and computes only its loop gain by hand, with the expression below. Every searched size gets its width from the typical table at 27 C, and is then checked at every corner and at -40, 27 and 125 C with that corner's unit current and V(A).
+
+| Term of VREF's sigma | Expression |
+|---|---|
+| P3 against P2 | delta (I R2 + n VT) |
+| P1 against P2 | delta sqrt((1 + 1/K) / 2) (G + n VT / dVBE) n VT |
+| amplifier offset | (G + n VT / dVBE) sqrt(sigma_pair^2 + ((gm/ID)_load / (gm/ID)_pair sigma_load)^2) |
+
+Here delta = sqrt(((gm/ID) A_VT)^2 + A_beta^2) / sqrt(W L) is the current mismatch of two mirror units, and sigma = sqrt(A_VT^2 + (A_beta / (gm/ID))^2) / sqrt(W L) the gate-voltage mismatch of two devices, both with our own Pelgrom constants. The MOS terms together are sized for the share that 1.75 mV leaves beside the resistor term. Where no size meets it, the least term found is taken and printed.
+
+The loop gain by hand, per unit leg, is T = A1 (gm/ID)_N2 I R1 (gm/ID)_P / ((gm/ID)_P + (gds/ID)_N2), with A1 = (gm/ID)_pair / ((gds/ID)_pair + (gds/ID)_load): a change of PG moves the unit current by gm_P and V(B) - V(A) by gm_P R1, and N2 drives the diode P0. It must reach 67 dB at every point. Every device must keep V* = 2 / (gm/ID) plus 0.1 V across it: the mirror units (whose VSD is VSG, set by the copies PB and PD), leg C's cascode below VDD - VSG - VREF, the pair above the larger of D1 and O1, the load, N2 and the cascode bias sink. Two limits come from our runs of the schematic rather than from the tables: the pair's gate area is held to 400 um2, because its body is on VDD and its gate-to-body capacitance couples the supply into node B, and the pole at PG, P0's gm against the gate capacitance of every unit on PG, is kept above 0.6 MHz. Among the sizes that pass, the least gate area is taken.
+
+The compensation is a capacitor from O1 to VSS, chosen on our own loop-gain runs of the schematic at every corner (the loop bench's method): the smallest side of 100, 110 and 120 um that gives 45 degrees of phase margin, or else the one with the largest margin. A 10 um square from VDD to PG sits beside it.
 
 ## Self-heating
 

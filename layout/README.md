@@ -25,9 +25,7 @@ Every MOS block has a tie strip on the side away from its channel (ntap1 inside 
 
 ## Cascoded mirror
 
-A design with a `cascode` section is drawn with the cascoded mirror, as in the netlist. The mirror units P0 to P4 form one group, their cascode units P0C to P3C (and P4C where the tail is cascoded) another, and the bias diode PB a third, all in NWells tied to VDD. The bias sink NC is a group of its own among the NMOS rows. The nets between a mirror unit and its cascode (H0, HA, HB, HC and HT) and the cascode gate line PC each get a track like any other net, and PC is labelled.
-
-The input pair's body is TAIL in this topology, so its row gets ntap1 strips on TAIL and an NWell apart from the others. NW.b1 asks for 1.8 um between NWells on different nets. The 3 um gap between blocks of a row and the 1 um channel margins above and below each row keep at least 2 um. Without a `cascode` section the mirror is one group on PG and the pair shares VDD in its well, as in the first block.
+A design with a `cascode` section is drawn with the cascoded mirror, as in the netlist. The mirror units P0 to P4 form one group, their cascode units P1C to P3C (and P4C where the tail is cascoded) another, and PB, PD and P5 a third, all in NWells tied to VDD. N5 and NC form a group among the NMOS rows, as do S4 and S7 of the start-up. The nets between a mirror unit and its cascode (HA, HB, HC and HT), the cascode gate line PC and the bias nets NS and PM each get a track like any other net, and PC is labelled. Each MOS carries its body net, which is VDD for every PMOS of this block. Without a `cascode` section the mirror is one group on PG, as in the first block.
 
 ## Compensation
 
