@@ -60,6 +60,15 @@ namespace eval cabin::amplifier {
     # Choices handed on in order of preference
     variable ranked_count 40
 
+    # Start-up of the cascoded study design, picked by hand and tried on its schematic: S2 senses
+    # VREF, S3 and S4 pull PG and PC down, S7 charges O1
+    variable study_startup {
+        pullup {device sg13_hv_pmos w_um 0.3 l_um 50}
+        sense {device sg13_hv_nmos w_um 1 l_um 4}
+        pulldown {device sg13_hv_nmos w_um 1 l_um 4}
+        charge {device sg13_hv_nmos w_um 1 l_um 4}
+    }
+
     # Widest finger drawn; wider devices get more fingers
     variable finger_um 20
     variable grid_um 0.05
@@ -686,6 +695,7 @@ proc cabin::amplifier::vds {value} {
 # own loop-gain runs of the schematic. A study outside the flow: bin/cabin size does not adopt it
 # (see doc/design_review.rst, DR3), and it writes the design it found to -out.
 proc cabin::amplifier::main {argv} {
+    variable study_startup
     set options [cabin::options amplifier $argv [dict create \
         -design [file join $::cabin::root build design bandgap.json] \
         -char [file join $::cabin::root build char] \
@@ -720,6 +730,7 @@ proc cabin::amplifier::main {argv} {
     foreach key {mirror cascode bias pair load second} {
         dict set design $key [dict get $amplifier $key]
     }
+    dict set design startup $study_startup
     print $amplifier
     lassign [compensate $design $corners [dict get $options -root]] compensation
     dict set design compensation $compensation
