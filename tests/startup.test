@@ -247,7 +247,7 @@ proc write_tables {dir} {
 
 set tables_dir [makeDirectory tables $scratch]
 write_tables $tables_dir
-set tables [cabin::startup::tables $tables_dir]
+set tables [cabin::mos::tables $tables_dir]
 set design {mirror {p0_units 2} sizing {overshoot_band_factor 2.376 overshoot_band_temp_c 50
     overshoot_factor 1.905 overshoot_temp_c 125}}
 set units {ff {27 2e-6 50 2.5e-6 125 4e-6} ss {-40 2e-6}}
@@ -371,7 +371,7 @@ test startup-strongest-order {S1's largest current is found whichever corner hol
             [file join $swapped mos_sg13_hv_pmos_$to.csv]
         file copy -force [file join $tables_dir mos_sg13_hv_nmos_$to.csv] $swapped
     }
-    set other [cabin::startup::tables $swapped]
+    set other [cabin::mos::tables $swapped]
     set pullup [dict get $sizes pullup]
     lassign [cabin::startup::pullup_strongest $tables $pullup] first first_at
     lassign [cabin::startup::pullup_strongest $other $pullup] second second_at
@@ -471,7 +471,7 @@ test startup-input-garbled {a garbled unit current, design figure or table fails
     list [failure {cabin::startup::size $tables $design [dict replace $units ss {-40 2uA}] $lowest}] \
         [failure {cabin::startup::size $tables [dict replace $design mirror {p0_units two}] \
             $units $lowest}] \
-        [lindex [failure {cabin::startup::tables $broken}] 0]
+        [lindex [failure {cabin::mos::tables $broken}] 0]
 } -result {{{CABIN STARTUP} {leg unit current at ss, -40 C is '2uA', not a positive number}}\
     {{CABIN STARTUP} {design: mirror.p0_units: 'two' is not a number}} {CABIN MOS}}
 

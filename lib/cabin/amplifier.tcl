@@ -1,7 +1,6 @@
 # Error amplifier, cascoded mirror and cascode bias, sized by gm/ID from our own tables
 
 namespace eval cabin::amplifier {
-    variable table_corners {tt ss ff}
     variable temps {-40 27 125}
 
     # Searched sizes. Mirror units run in strong inversion, where the VT term of their mismatch
@@ -76,17 +75,6 @@ namespace eval cabin::amplifier {
 
 proc cabin::amplifier::fail {message} {
     throw {CABIN SIZE} $message
-}
-
-proc cabin::amplifier::tables {char_dir} {
-    variable table_corners
-    set tables {}
-    foreach device {sg13_hv_nmos sg13_hv_pmos} {
-        foreach corner $table_corners {
-            dict set tables $device $corner [cabin::mos::load $char_dir $device $corner]
-        }
-    }
-    return $tables
 }
 
 proc cabin::amplifier::table {tables device process} {
@@ -342,7 +330,7 @@ proc cabin::amplifier::size {char char_dir design corners resistor_mv gains} {
     variable second_lengths
     variable second_gm_id
 
-    set tables [tables $char_dir]
+    set tables [cabin::mos::tables $char_dir]
     set pmos [cabin::mos::pelgrom $char_dir sg13_hv_pmos]
     set nmos [cabin::mos::pelgrom $char_dir sg13_hv_nmos]
     set points [points $char $design $corners]
@@ -575,10 +563,7 @@ namespace eval cabin::amplifier {
 }
 
 proc cabin::amplifier::header {corner path} {
-    set lines [cabin::corners::libraries $corner]
-    lappend lines ".option $cabin::ngspice::options" ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd]"
-    return [cabin::replace $path [join $lines \n]\n]
+    return [cabin::replace $path [join [cabin::ngspice::header $corner] \n]\n]
 }
 
 # Loop gain and least phase margin of DESIGN at every corner, from the schematic
@@ -643,7 +628,7 @@ proc cabin::amplifier::compensate {design corners root} {
 # Loop gain by hand of the amplifier that DESIGN holds, at every corner and temperature of the
 # checks: the same expression as the search's, with each device's own width and current
 proc cabin::amplifier::hand {char char_dir design corners} {
-    set tables [tables $char_dir]
+    set tables [cabin::mos::tables $char_dir]
     set points [points $char $design $corners]
     set p0 [dict get $design mirror p0_units]
     set share [expr {[dict get $design mirror tail_units] / 2.0}]

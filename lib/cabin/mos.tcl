@@ -222,6 +222,17 @@ proc cabin::mos::vgs_for {table l temp vds id_w} {
     return [expr {$start + ($id_w - $a) / ($b - $a) * ([lindex $vgss $index+1] - $start)}]
 }
 
+# Tables of both hv devices at each of PROCESSES
+proc cabin::mos::tables {dir {processes {tt ss ff}}} {
+    set tables {}
+    foreach device {sg13_hv_nmos sg13_hv_pmos} {
+        foreach process $processes {
+            dict set tables $device $process [load $dir $device $process]
+        }
+    }
+    return $tables
+}
+
 # Pelgrom constants of DEVICE from mos.json
 proc cabin::mos::pelgrom {dir device} {
     set path [file join $dir mos.json]

@@ -25,15 +25,19 @@ namespace eval cabin::ngspice {
 
 # A bench deck at a corner on CELLS, with the kit's corner sections and a fixed seed where given
 proc cabin::ngspice::deck {corner cells body title {seed ""}} {
-    variable options
     set lines [list $title]
     if {$seed ne ""} {
         lappend lines ".option seed=$seed"
     }
-    lappend lines {*}[cabin::corners::libraries $corner] ".option $options"
-    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    lappend lines ".include [file normalize $cells]"
+    lappend lines {*}[header $corner] ".include [file normalize $cells]"
     return "[join $lines \n]\n$body"
+}
+
+# The kit's corner sections, our options, the temperature and the supply of CORNER
+proc cabin::ngspice::header {corner} {
+    variable options
+    return [list {*}[cabin::corners::libraries $corner] ".option $options" \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
 }
 
 proc cabin::ngspice::fail {message} {

@@ -27,37 +27,16 @@ proc cabin::startup::fail {message} {
     throw {CABIN STARTUP} $message
 }
 
-# Netlist lines with SPICE continuations joined
-proc cabin::startup::logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
-# Nodes and model of an X instance line; parameters are the words with "="
-proc cabin::startup::instance {words} {
-    set end [expr {[llength $words] - 1}]
-    while {$end > 0 && [string first = [lindex $words $end]] >= 0} {
-        incr end -1
-    }
-    return [list [lrange $words 1 $end-1] [lindex $words $end]]
-}
-
 # The bandgap cell with the gates of the PMOS legs on PG moved to a port of their own, and a
-# sense source in the source of one leg C unit. Without STARTUP, S1 to S3 are left out.
+# sense source in the source of one leg C unit. Without STARTUP, the start-up devices are left
+# out.
 proc cabin::startup::open_loop {text {startup 1}} {
     variable cell
     variable drive
     variable sense
     variable sense_device
 
-    set lines [logical_lines $text]
+    set lines [cabin::loop::logical_lines $text]
     set words [regexp -all -inline {\S+} [string toupper $text]]
     foreach net [list $drive $sense] {
         if {$net in $words} {
@@ -92,8 +71,8 @@ proc cabin::startup::open_loop {text {startup 1}} {
         }
 
         set name [string toupper [lindex $fields 0]]
-        lassign [instance $fields] nodes model
-        if {[regexp {^XS[123]_\d+$} $name] && !$startup} {
+        lassign [cabin::loop::instance $line] nodes model
+        if {[regexp {^XS\d+_\d+$} $name] && !$startup} {
             lappend removed $name
             continue
         }
@@ -431,17 +410,6 @@ namespace eval cabin::startup {
     variable vgs_reach 0.5
 }
 
-# Tables of both hv devices at each MOS corner
-proc cabin::startup::tables {dir} {
-    variable processes
-    set tables {}
-    foreach device {sg13_hv_nmos sg13_hv_pmos} {
-        foreach process $processes {
-            dict set tables $device $process [cabin::mos::load $dir $device $process]
-        }
-    }
-    return $tables
-}
 
 # Drain current of a device W um wide. Above the table's highest VGS, sqrt(ID) is carried on in
 # a straight line from its last two points, and above its highest VDS, ID grows with the
