@@ -1,5 +1,23 @@
 namespace eval cabin::layout {}
 
+# The kit's PCell library writes each preprocessed PCell module to
+# tempfile.gettempdir()/<module>_pre.py and deletes it after the import, so two
+# KLayout runs sharing /tmp can delete each other's file (seen in CI: a fault
+# build failed on a missing /tmp/bondpad_code_pre.py). Each run gets its own
+# TMPDIR beside its output.
+proc cabin::layout::command {design_path gds_path tmp_dir} {
+    set script [file join $::cabin::root layout bandgap.py]
+    set klayout_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    return [list env KLAYOUT_PATH=$klayout_path TMPDIR=[file normalize $tmp_dir] \
+        klayout -zz -r $script \
+        -rd design=[file normalize $design_path] -rd out=[file normalize $gds_path]]
+}
+
+proc cabin::layout::tmp_dir {gds_path} {
+    return [file join [file dirname [file normalize $gds_path]] \
+        klayout-tmp-[file rootname [file tail $gds_path]]-[pid]]
+}
+
 # KLayout runs the glue in layout/ with the kit's PCell libraries on KLAYOUT_PATH
 proc cabin::layout::write {design_path gds_path} {
     if {![file readable $design_path]} {
@@ -8,12 +26,13 @@ proc cabin::layout::write {design_path gds_path} {
     if {[auto_execok klayout] eq ""} {
         error "layout: klayout is not on PATH" {} {CABIN LAYOUT}
     }
-    set script [file join $::cabin::root layout bandgap.py]
     file mkdir [file dirname $gds_path]
-    set env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    set command [list env KLAYOUT_PATH=$env(KLAYOUT_PATH) klayout -zz -r $script \
-        -rd design=[file normalize $design_path] -rd out=[file normalize $gds_path]]
-    if {[catch {exec {*}$command 2>@1} output options]} {
+    set tmp [tmp_dir $gds_path]
+    file delete -force $tmp
+    file mkdir $tmp
+    set failed [catch {exec {*}[command $design_path $gds_path $tmp] 2>@1} output]
+    file delete -force $tmp
+    if {$failed} {
         error "layout: klayout failed:\n$output" {} {CABIN LAYOUT}
     }
     if {![file exists $gds_path]} {

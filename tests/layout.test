@@ -1,0 +1,32 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require cabin
+cd $root
+configure -tmpdir [file join $root build tests]
+
+# The kit's PCell library writes <module>_pre.py into TMPDIR and deletes it;
+# each KLayout run must get a TMPDIR of its own (a shared /tmp broke a fault
+# build in CI)
+test layout-tmpdir-own {the KLayout command sets a TMPDIR beside its output} -body {
+    set tmp [cabin::layout::tmp_dir build/a/bandgap.gds]
+    set command [cabin::layout::command d.json build/a/bandgap.gds $tmp]
+    list [expr {"TMPDIR=[file normalize $tmp]" in $command}] \
+        [string equal [file dirname $tmp] [file normalize build/a]]
+} -result {1 1}
+
+test layout-tmpdir-apart {two outputs get two TMPDIRs, in both orders} -body {
+    set a [cabin::layout::tmp_dir build/a/bandgap.gds]
+    set b [cabin::layout::tmp_dir build/b/bandgap.gds]
+    set c [cabin::layout::tmp_dir build/a/other.gds]
+    list [expr {$a ne $b}] [expr {$b ne $a}] [expr {$a ne $c}] \
+        [string equal [file dirname $a] [file normalize build/a]]
+} -result {1 1 1 1}
+
+test layout-missing-design {a missing design is refused} -body {
+    cabin::layout::write build/tests/no-such-design.json build/tests/x.gds
+} -returnCodes error -match glob -result {*cannot read the design}
+
+cleanupTests
