@@ -4,15 +4,16 @@ namespace eval cabin::layout {}
 # tempfile.gettempdir()/<module>_pre.py and deletes it after the import, so two
 # KLayout runs sharing /tmp can delete each other's file (seen in CI: a fault
 # build failed on a missing /tmp/bondpad_code_pre.py). Each run gets its own
-# TMPDIR beside its output.
+# TMPDIR beside its output: TMP_DIR, an absolute folder from tmp_dir.
 proc cabin::layout::command {design_path gds_path tmp_dir} {
     set script [file join $::cabin::root layout bandgap.py]
     set klayout_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    return [list env KLAYOUT_PATH=$klayout_path TMPDIR=[file normalize $tmp_dir] \
+    return [list env KLAYOUT_PATH=$klayout_path TMPDIR=$tmp_dir \
         klayout -zz -r $script \
         -rd design=[file normalize $design_path] -rd out=[file normalize $gds_path]]
 }
 
+# An absolute folder beside GDS_PATH, named after it and this process
 proc cabin::layout::tmp_dir {gds_path} {
     return [file join [file dirname [file normalize $gds_path]] \
         klayout-tmp-[file rootname [file tail $gds_path]]-[pid]]

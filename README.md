@@ -21,8 +21,9 @@ lifts VREF. A start-up circuit pulls PG down while node A is low. Every HBT is a
 instance, repeated rather than multiplied, because the kit's mismatch model gives each instance
 one area factor. The design notes and the review table are in `doc/`.
 
-A design with a `cascode` section gets a cascoded mirror instead. Every unit of P1 to P3 has a cascode unit of its own below it, so legs A, B and C see the same VSD,
-while P0 stays a plain diode. The cascode gates share net PC, which the diodes PB (a copy of a
+A design with a `cascode` section gets a cascoded mirror instead. Every unit of P1 to P3 has a
+cascode unit of its own below it, so legs A, B and C see the same VSD, while P0 stays a plain
+diode. The cascode gates share net PC, which the diodes PB (a copy of a
 mirror unit) and PD (a copy of a cascode unit) hold at VDD - VSG - VSG(cascode), so the main
 units' VSD equals P0's VSG and the cascodes' body effect drops out. Their current comes from a
 mirror unit of its own (P5) through the nFET diode N5, which NC repeats. The start-up then
