@@ -19,5 +19,13 @@ echo "line_mv_per_v = $&line"
 echo "idd_max_ua = $&idd"
 echo "vce_max_v = $&vce"
 wrdata vref_vdd.txt v(vref)
+
+* fresh operating point at 3.3 V for the guard
+reset
+alter vdd dc=3.3
+op
+let vref_op_3v3 = v(vref)
+set numdgt=10
+print vref_op_3v3 > vref_op.txt
 .endc
 .end

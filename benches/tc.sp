@@ -22,5 +22,13 @@ echo "tc_ppm = $&tc"
 echo "idd_max_ua = $&idd"
 echo "vce_max_v = $&vce"
 wrdata vref_t.txt v(vref)
+
+* fresh operating point at 27 C for the guard
+reset
+option temp=27
+op
+let vref_op_27c = v(vref)
+set numdgt=10
+print vref_op_27c > vref_op.txt
 .endc
 .end

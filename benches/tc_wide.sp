@@ -20,5 +20,17 @@ let vce = (vce + vce_bypass + abs(vce - vce_bypass)) / 2
 echo "tc_ppm = $&tc"
 echo "vce_max_v = $&vce"
 wrdata vref_t_wide.txt v(vref)
+
+* the same sweep downwards, and a fresh operating point at 27 C, for the guard. Above 125 C
+* the true curve is too steep for a step bound, so the two sweeps must agree instead.
+reset
+dc temp 175 -55 -1
+wrdata vref_t_wide_down.txt v(vref)
+reset
+option temp=27
+op
+let vref_op_27c = v(vref)
+set numdgt=10
+print vref_op_27c > vref_op.txt
 .endc
 .end

@@ -337,6 +337,7 @@ def main():
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     layout.write(temporary, options)
     os.replace(temporary, out_path)
     box = top.dbbox()

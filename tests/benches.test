@@ -43,6 +43,40 @@ test bench-line {10 mV/V of supply gain reads as 10 mV/V} -body {
     list [near $line 10 0.01] [near $idd 20 0.01]
 } -result {1 1}
 
+# The guards that signoff runs after the tc, tc_wide and line benches pass on the stand-in, whose
+# curves are straight lines and whose operating points lie on them
+foreach {name slope} {tc 0.1 tc_wide 0.1 line 10} {
+    test bench-guard-$name "the guard of $name passes on the stand-in at 2.7 V" -body {
+        bench $name tests/cases/standin_bandgap.spice vdd 2.7
+        set folder [cabin::ngspice::folder bench_$name]
+        set figures [cabin::guard::run $name $folder run.out]
+        list [format %.4f [lindex [dict values $figures] 0]] [format %.6f [dict get $figures ${name}_op_error_mv]]
+    } -result [list [format %.4f $slope] 0.000000]
+}
+
+test bench-line-op {the line bench's operating point is taken at 3.3 V whatever the corner's supply} -body {
+    bench line tests/cases/standin_bandgap.spice vdd 2.7
+    string trim [cabin::slurp [file join [cabin::ngspice::folder bench_line] vref_op.txt]]
+} -result {vref_op_3v3 = 1.0000000000e+00}
+
+test bench-tc-op {the tc bench's operating point is taken at 27 C whatever the corner's temperature} -body {
+    set fd [open benches/tc.sp]
+    set lines [split [read $fd] \n]
+    close $fd
+    set deck "[lindex $lines 0]\n.include [file normalize tests/cases/standin_bandgap.spice]\n"
+    append deck ".param vdd=3.3\n.temp 125\n[join [lrange $lines 1 end] \n]"
+    cabin::ngspice::run bench_tc_hot $deck
+    string trim [cabin::slurp [file join [cabin::ngspice::folder bench_tc_hot] vref_op.txt]]
+} -result {vref_op_27c = 1.0000000000e+00}
+
+test bench-tc-wide-down {the tc_wide bench also sweeps downwards over the same points} -body {
+    bench tc_wide tests/cases/standin_bandgap.spice
+    set folder [cabin::ngspice::folder bench_tc_wide]
+    set up [cabin::guard::table [file join $folder vref_t_wide.txt]]
+    set down [cabin::guard::table [file join $folder vref_t_wide_down.txt]]
+    list [llength $up] [lindex $down 0 0] [lindex $down end 0]
+} -result {231 175.0 -55.0}
+
 test bench-psrr {a supply gain of 0.01 is 40 dB of rejection} -body {
     set figures [bench psrr tests/cases/standin_bandgap.spice]
     near [lindex [cabin::ngspice::figures $figures psrr_1k_db] 0] 40 0.01

@@ -29,4 +29,18 @@ test layout-missing-design {a missing design is refused} -body {
     cabin::layout::write build/tests/no-such-design.json build/tests/x.gds
 } -returnCodes error -match glob -result {*cannot read the design}
 
+# Magic named the extracted net pieces differently for two GDS files of the same geometry,
+# and ngspice then followed another DC path, so the same design must give the same bytes
+test layout-reproducible {two builds of one design in two folders are equal byte for byte} -body {
+    set bytes {}
+    foreach folder {layout_a layout_b} {
+        set path [cabin::layout::write tests/cases/bandgap.start.json build/tests/$folder/bandgap.gds]
+        set chan [open $path rb]
+        lappend bytes [read $chan]
+        close $chan
+        file delete -force build/tests/$folder
+    }
+    list [expr {[string length [lindex $bytes 0]] > 100000}] [string equal {*}$bytes]
+} -result {1 1}
+
 cleanupTests

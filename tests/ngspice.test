@@ -56,6 +56,10 @@ test ngspice-6 {a failed measurement raises and names the run folder} -body {
     failure {cabin::ngspice::run error [deck ngspice_error.sp] -root $scratch}
 } -match glob -result [list {CABIN NGSPICE} "[file join $scratch build run error]: Error: measure*"]
 
+test ngspice-fallback {an operating point from the transient fallback raises} -body {
+    failure {cabin::ngspice::run fallback [deck ngspice_fallback.sp] -root $scratch}
+} -match glob -result [list {CABIN NGSPICE} "[file join $scratch build run fallback]: Note: Transient op started"]
+
 test ngspice-7 {a non-zero exit raises} -body {
     failure {cabin::ngspice::run exit [deck ngspice_exit.sp] -root $scratch}
 } -match glob -result [list {CABIN NGSPICE} "[file join $scratch build run exit]: ngspice failed, exit status 3*"]

@@ -3,7 +3,8 @@
 namespace eval cabin::ngspice {
     variable kit ihp-sg13g2
 
-    # Lines that mean the run went wrong even when ngspice exits with 0
+    # Lines that mean the run went wrong even when ngspice exits with 0. An operating point
+    # that only the transient fallback reached is not trusted as a DC solution.
     variable failures {
         {^\s*error\M}
         {error:}
@@ -13,6 +14,7 @@ namespace eval cabin::ngspice {
         {simulation\(s\) aborted}
         {no such vector}
         {is not available or has zero length}
+        {Transient op started}
     }
 
     variable outcome
@@ -20,7 +22,7 @@ namespace eval cabin::ngspice {
 
     # The options of the sign-off's [spice] table, so that our own runs of its benches solve
     # to the same tolerance
-    variable options {reltol=1e-4}
+    variable options {reltol=1e-4 abstol=1e-15 vntol=1e-9}
 }
 
 # A bench deck at a corner on CELLS, with the kit's corner sections and a fixed seed where given

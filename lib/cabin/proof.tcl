@@ -126,6 +126,7 @@ proc cabin::proof::run {args} {
     set rows {}
     foreach name $corners {
         set folder [cabin::ngspice::folder proof_tc_$name [dict get $options -root]]
+        cabin::guard::run tc $folder run.out
         set table [cabin::characterise::read_plain [file join $folder vref_t.txt] 2]
         set temps [lmap row $table {lindex $row 0}]
         set vrefs [lmap row $table {lindex $row 1}]

@@ -66,6 +66,7 @@ proc cabin::report::crossings {corners netlist root} {
     dict for {name corner} $corners {
         lassign [cabin::ngspice::figures [dict get $results report_tc_$name] tc_ppm] tc
         set folder [cabin::ngspice::folder report_tc_$name $root]
+        cabin::guard::run tc $folder run.out
         agree $tc [cabin::characterise::read_plain [file join $folder vref_t.txt] 2] $name
         dict set result $name [list $tc "layout, own run"]
     }

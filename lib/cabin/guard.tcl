@@ -1,0 +1,225 @@
+# Guards of the DC-swept benches against a false solution path
+
+namespace eval cabin::guard {
+    # Per bench: the swept table, the range where the slope bound holds, the steepest slope of
+    # a true curve there (V per K or V per V), the fresh operating points that the sweep must
+    # pass through, and a second sweep that must retrace the first. doc/dc_paths.md derives
+    # the bounds.
+    variable benches {
+        tc {
+            table vref_t.txt low -40 high 125 slope 0.4e-3 unit mV/K figure slope_max_mv_per_k
+            points {vref_op_27c 27}
+            retrace {}
+        }
+        line {
+            table vref_vdd.txt low 2.7 high 3.6 slope 0.18 unit mV/V figure slope_max_mv_per_v
+            points {vref_op_3v3 3.3}
+            retrace {}
+        }
+        tc_wide {
+            table vref_t_wide.txt low -40 high 125 slope 0.4e-3 unit mV/K figure slope_max_mv_per_k
+            points {vref_op_27c 27}
+            retrace vref_t_wide_down.txt
+        }
+    }
+
+    # How far a fresh operating point, or the other sweep, may lie from a swept point (V)
+    variable agreement 0.1e-3
+
+    # What ngspice prints when gmin and source stepping failed and it took the operating point
+    # from a transient instead
+    variable fallback {Transient op started}
+
+    # Where the sweep's variable lands on a point given in the deck
+    variable snap 1e-6
+}
+
+proc cabin::guard::fail {message} {
+    throw {CABIN GUARD} $message
+}
+
+# A two-column table of sweep variable and VREF, as wrdata writes it
+proc cabin::guard::table {path} {
+    if {![file isfile $path]} {
+        fail "$path: no table written"
+    }
+    try {
+        set rows [cabin::characterise::read_plain $path 2]
+    } trap {CABIN CHAR} {message} {
+        fail $message
+    }
+    if {[llength $rows] < 2} {
+        fail "$path: [llength $rows] point, a sweep needs at least two"
+    }
+    set direction [expr {[lindex $rows 1 0] > [lindex $rows 0 0] ? 1 : -1}]
+    set previous ""
+    foreach row $rows {
+        set x [lindex $row 0]
+        if {$previous ne "" && ($x - $previous) * $direction <= 0} {
+            fail "$path: the sweep variable does not run one way at $x"
+        }
+        set previous $x
+    }
+    return $rows
+}
+
+# Lines "name = value" of the operating points that the deck printed
+proc cabin::guard::points {path names} {
+    if {![file isfile $path]} {
+        fail "$path: no operating points written"
+    }
+    set found {}
+    set number 0
+    foreach line [split [cabin::slurp $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name text]} {
+            fail "$path: line $number: not 'name = value': $line"
+        }
+        set value [cabin::number $text]
+        if {$value eq ""} {
+            fail "$path: line $number: '$text' is not a finite number"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "$path: no $name"
+        }
+    }
+    return $found
+}
+
+# Steepest step between neighbours with both inside LOW to HIGH, as {slope step x-before x-after}
+proc cabin::guard::steepest {rows low high} {
+    variable snap
+    set worst {0.0 0.0 {} {}}
+    foreach before [lrange $rows 0 end-1] after [lrange $rows 1 end] {
+        lassign $before x0 y0
+        lassign $after x1 y1
+        if {min($x0, $x1) < $low - $snap || max($x0, $x1) > $high + $snap} {
+            continue
+        }
+        set step [expr {abs($y1 - $y0)}]
+        set slope [expr {$step / abs($x1 - $x0)}]
+        if {$slope > [lindex $worst 0]} {
+            set worst [list $slope $step $x0 $x1]
+        }
+    }
+    return $worst
+}
+
+# VREF of the table at X, which must be one of its points
+proc cabin::guard::at {rows x path} {
+    variable snap
+    foreach row $rows {
+        if {abs([lindex $row 0] - $x) <= $snap} {
+            return [lindex $row 1]
+        }
+    }
+    fail "$path: no point at $x"
+}
+
+# Largest difference between two sweeps over the same points, as {difference x}
+proc cabin::guard::retrace {rows again path again_path} {
+    if {[llength $rows] != [llength $again]} {
+        fail "$again_path: [llength $again] points, $path has [llength $rows]"
+    }
+    set worst {0.0 {}}
+    foreach row $rows {
+        lassign $row x y
+        set difference [expr {abs([at $again $x $again_path] - $y)}]
+        if {$difference > [lindex $worst 0]} {
+            set worst [list $difference $x]
+        }
+    }
+    return $worst
+}
+
+# Lines of the run's log that show the transient fallback
+proc cabin::guard::fallbacks {log} {
+    variable fallback
+    if {![file isfile $log]} {
+        fail "$log: no log of the run"
+    }
+    return [llength [lsearch -all [split [cabin::slurp $log] \n] *$fallback*]]
+}
+
+# Checks a run of BENCH from its swept table, its operating points, its log and, where the
+# bench has one, its second sweep. Returns the guard's figures as a dict, or fails with the reason.
+proc cabin::guard::check {bench path op_path log {again_path ""}} {
+    variable benches
+    variable agreement
+    if {![dict exists $benches $bench]} {
+        fail "no guard for bench '$bench', expected one of [join [dict keys $benches] {, }]"
+    }
+    set guard [dict get $benches $bench]
+    set rows [table $path]
+    set count [fallbacks $log]
+    if {$count > 0} {
+        fail "$log: an operating point came from ngspice's transient fallback ($count times)"
+    }
+
+    lassign [steepest $rows [dict get $guard low] [dict get $guard high]] slope step x0 x1
+    set bound [dict get $guard slope]
+    if {$slope > $bound} {
+        set unit [dict get $guard unit]
+        fail [format "%s: VREF steps by %.4f mV from %s to %s, a slope of %.4g %s where a true\
+            curve stays within %.4g %s (false DC path)" $path [expr {$step * 1e3}] $x0 $x1 \
+            [expr {$slope * 1e3}] $unit [expr {$bound * 1e3}] $unit]
+    }
+    set figures [dict create ${bench}_[dict get $guard figure] [expr {$slope * 1e3}]]
+
+    set operating [points $op_path [dict keys [dict get $guard points]]]
+    set op_error 0.0
+    dict for {name x} [dict get $guard points] {
+        set swept [at $rows $x $path]
+        set error [expr {abs($swept - [dict get $operating $name])}]
+        if {$error > $agreement} {
+            fail [format "%s: VREF at %s is %.6f V in the sweep and %.6f V at a fresh operating\
+                point, %.4f mV apart (at most %.4f mV)" $path $x $swept [dict get $operating $name] \
+                [expr {$error * 1e3}] [expr {$agreement * 1e3}]]
+        }
+        set op_error [expr {max($op_error, $error)}]
+    }
+    dict set figures ${bench}_op_error_mv [expr {$op_error * 1e3}]
+
+    if {[dict get $guard retrace] ne ""} {
+        if {$again_path eq ""} {
+            fail "bench $bench: no second sweep given"
+        }
+        lassign [retrace $rows [table $again_path] $path $again_path] difference x
+        if {$difference > $agreement} {
+            fail [format "%s: the sweeps up and down are %.4f mV apart at %s (at most %.4f mV)" \
+                $path [expr {$difference * 1e3}] $x [expr {$agreement * 1e3}]]
+        }
+        dict set figures ${bench}_retrace_mv [expr {$difference * 1e3}]
+    }
+    return $figures
+}
+
+# The run of BENCH in FOLDER, with the file names of its deck
+proc cabin::guard::run {bench folder log} {
+    variable benches
+    if {![dict exists $benches $bench]} {
+        fail "no guard for bench '$bench', expected one of [join [dict keys $benches] {, }]"
+    }
+    set guard [dict get $benches $bench]
+    set again ""
+    if {[dict get $guard retrace] ne ""} {
+        set again [file join $folder [dict get $guard retrace]]
+    }
+    return [check $bench [file join $folder [dict get $guard table]] \
+        [file join $folder vref_op.txt] [file join $folder $log] $again]
+}
+
+proc cabin::guard::main {argv} {
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    set options [cabin::options guard $argv [dict create -bench "" -dir $folder -log run.log]]
+    set figures [run [dict get $options -bench] [dict get $options -dir] [dict get $options -log]]
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
