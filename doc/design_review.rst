@@ -213,3 +213,51 @@ Findings after the first whole block
        checking each point, and has no 1 us or 1 ms ramp or supply dip (pending row
        ``cabin:benches:startup_path``).
      - Not covered yet.
+
+Findings after the sized block
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR13
+     - The tc bench at fast_cold and fast_hot_low gave 232.9 ppm/C in one clean build of the
+       sized block and 18.74 ppm/C in another. The two GDS files held the same geometry in
+       other bytes, Magic named the extracted net pieces differently, and with reltol=1e-4
+       alone the operating point at -40 C came from ngspice's transient fallback, the -39 C
+       point landed 40 mV low and the sweep then followed a path 1.4 mV below the true curve.
+     - high
+     - The sign-off and the tool solve with reltol=1e-4, abstol=1e-15 and vntol=1e-9, and the
+       tool fails any run that needed the transient fallback. The tc, tc_wide and line benches
+       are checked by ``bin/cabin guard`` after each run: no fallback in the log, no step inside
+       -40 C to 125 C steeper than 2.5 mV/K (line: 3 V/V inside 2.7 V to 3.6 V), a fresh
+       operating point at 27 C (line: 3.3 V) within 0.1 mV of the sweep, and the sweep back
+       within 0.1 mV at every point. A refused run sets no figure. The bounds are what any true
+       curve of the core can do, because a bound set by the specification (0.4 mV/K was tried)
+       refused the true curves of the planted faults (up to 0.53 mV/K), and signoff counts a run
+       without figures as an error, not as a caught fault. The GDS is written without
+       timestamps. The derivation of the bounds and the fallback counts before and
+       after are in ``doc/dc_paths.md``. The startup bench's sweep from 0 V still takes its
+       first point from the fallback at four corners (pending row
+       ``cabin:benches:dc_paths``).
+     - ``tests/guard.test`` on the recorded false and true paths and on our own cases;
+       ``bench-guard-*``, ``bench-tc-op``, ``bench-line-op`` and ``bench-tc-wide-down`` in
+       ``tests/benches.test``; ``ngspice-fallback``; ``layout-reproducible``; two clean-clone
+       CI runs compared figure by figure.
+   * - DR14
+     - A slope bound of a few tenths of a millivolt per kelvin in every DC-swept bench refuses
+       true results: tc_wide rises by 1.4 mV/K to 5.1 mV/K between 165 C and 175 C from the
+       substrate leakage, and the startup sweep from 0 V rises by about 4 mV for each 10 mV
+       step.
+     - high
+     - The slope bound holds only inside -40 C to 125 C and 2.7 V to 3.6 V. Above 125 C the
+       tc_wide sweep is held by the sweep in the other direction alone. The startup bench
+       keeps no slope bound; its DC path is judged when that bench is rebuilt.
+     - ``guard-steep-outside`` (a true rise of 5 mV/K above 125 C passes), ``bench-*-down``,
+       ``guard-retrace-past`` and ``guard-retrace-under``; tc_wide bench at every corner.

@@ -64,18 +64,24 @@ test bench-tc-op {the tc bench's operating point is taken at 27 C whatever the c
     set lines [split [read $fd] \n]
     close $fd
     set deck "[lindex $lines 0]\n.include [file normalize tests/cases/standin_bandgap.spice]\n"
-    append deck ".param vdd=3.3\n.temp 125\n[join [lrange $lines 1 end] \n]"
+    append deck ".param vdd=3.3\n.temp -40\n[join [lrange $lines 1 end] \n]"
     cabin::ngspice::run bench_tc_hot $deck
     string trim [cabin::slurp [file join [cabin::ngspice::folder bench_tc_hot] vref_op.txt]]
 } -result {vref_op_27c = 1.0000000000e+00}
 
-test bench-tc-wide-down {the tc_wide bench also sweeps downwards over the same points} -body {
-    bench tc_wide tests/cases/standin_bandgap.spice
-    set folder [cabin::ngspice::folder bench_tc_wide]
-    set up [cabin::guard::table [file join $folder vref_t_wide.txt]]
-    set down [cabin::guard::table [file join $folder vref_t_wide_down.txt]]
-    list [llength $up] [lindex $down 0 0] [lindex $down end 0]
-} -result {231 175.0 -55.0}
+foreach {name up down result} {
+    tc vref_t.txt vref_t_down.txt {166 125.0 -40.0}
+    tc_wide vref_t_wide.txt vref_t_wide_down.txt {231 175.0 -55.0}
+    line vref_vdd.txt vref_vdd_down.txt {91 3.6 2.7}
+} {
+    test bench-$name-down "the $name bench also sweeps back over the same points" -body {
+        bench $name tests/cases/standin_bandgap.spice
+        set folder [cabin::ngspice::folder bench_$name]
+        set rows [cabin::guard::table [file join $folder $up]]
+        set back [cabin::guard::table [file join $folder $down]]
+        list [llength $rows] [format %.1f [lindex $back 0 0]] [format %.1f [lindex $back end 0]]
+    } -result $result
+}
 
 test bench-psrr {a supply gain of 0.01 is 40 dB of rejection} -body {
     set figures [bench psrr tests/cases/standin_bandgap.spice]

@@ -15,11 +15,19 @@ proc fixture {name} {
     file join $::root tests fixtures $name
 }
 
-# The guard's verdict on a tc run of TABLE, as "passed" with its figures or the refusal
-proc verdict {bench table op {log guard_log_gmin.txt} {again ""}} {
-    if {$again ne ""} {
-        set again [case $again]
+# The same table with its rows in the other order, as the sweep back would give it
+proc reversed {path} {
+    if {![file isfile $path]} {
+        return [file join $::root tests cases guard_none.txt]
     }
+    set lines [lsearch -all -inline -not [split [cabin::slurp $path] \n] {}]
+    makeFile [join [lreverse $lines] \n] [file tail $path].down
+}
+
+# The guard's verdict on a run of BENCH, as "passed" with its figures or the refusal. Without a
+# second sweep the table itself, retraced exactly, stands in for it.
+proc verdict {bench table op {log guard_log_gmin.txt} {again ""}} {
+    set again [expr {$again eq "" ? [reversed $table] : [case $again]}]
     try {
         set figures [cabin::guard::check $bench $table [case $op] [case $log] $again]
     } trap {CABIN GUARD} {message} {
@@ -39,43 +47,50 @@ test guard-false-path-op {the false path also misses the fresh operating point a
     format %.3f [expr {(1.03847802 - [cabin::guard::at $rows 27 false]) * 1e3}]
 } -result 1.317
 
+test guard-false-path-retrace {the true path, taken as the sweep back, lies 39.9 mV off the false one at -39 C} -body {
+    set false [cabin::guard::table [fixture tc-fast-cold-false-path.txt]]
+    set true [lreverse [cabin::guard::table [fixture tc-fast-cold-true-path.txt]]]
+    lassign [cabin::guard::retrace $false $true false true] difference x
+    list [format %.1f [expr {$difference * 1e3}]] $x
+} -result {39.9 -39.0}
+
 test guard-true-path {the same sweep on the true curve passes, steepest slope 0.042 mV/K} -body {
     verdict tc [fixture tc-fast-cold-true-path.txt] guard_op_fast_cold.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0419 tc_op_error_mv 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 0.0419 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000}}
 
 # Steps inside the range
 
 test guard-smooth {a smooth bow passes} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000}}
 
-test guard-step-up-past {a rise of 0.41 mV in 1 K is refused} -body {
+test guard-step-up-past {a rise of 2.51 mV in 1 K is refused} -body {
     lindex [verdict tc [case guard_step_up_past.txt] guard_op_27c.txt] 0
 } -result refused
 
-test guard-step-up-under {a rise of 0.39 mV in 1 K passes} -body {
+test guard-step-up-under {a rise of 2.49 mV in 1 K passes} -body {
     verdict tc [case guard_step_up_under.txt] guard_op_27c.txt
-} -result {passed {tc_slope_max_mv_per_k 0.3900 tc_op_error_mv 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 2.4900 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000}}
 
-test guard-step-down-past {a fall of 0.41 mV in 1 K is refused} -body {
+test guard-step-down-past {a fall of 2.51 mV in 1 K is refused} -body {
     lindex [verdict tc [case guard_step_down_past.txt] guard_op_27c.txt] 0
 } -result refused
 
-test guard-step-down-under {a fall of 0.39 mV in 1 K passes} -body {
+test guard-step-down-under {a fall of 2.49 mV in 1 K passes} -body {
     lindex [verdict tc [case guard_step_down_under.txt] guard_op_27c.txt] 0
 } -result passed
 
-test guard-line-past {a step of 1.81 mV in 10 mV of supply is refused} -body {
+test guard-line-past {a step of 30.1 mV in 10 mV of supply is refused} -body {
     verdict line [case guard_line_step_past.txt] guard_op_3v3_stepped.txt
-} -match glob -result {refused {*steps by 1.8100 mV from 2.7 to 2.71*within 180 mV/V*}}
+} -match glob -result {refused {*steps by 30.1000 mV from 2.7 to 2.71*within 3000 mV/V*}}
 
-test guard-line-under {a step of 1.79 mV in 10 mV of supply passes} -body {
+test guard-line-under {a step of 29.9 mV in 10 mV of supply passes} -body {
     lindex [verdict line [case guard_line_step_under.txt] guard_op_3v3_stepped_under.txt] 0
 } -result passed
 
 test guard-line-smooth {a smooth line sweep passes} -body {
     verdict line [case guard_line_smooth.txt] guard_op_3v3.txt
-} -result {passed {line_slope_max_mv_per_v 0.1000 line_op_error_mv 0.0000}}
+} -result {passed {line_slope_max_mv_per_v 0.1000 line_op_error_mv 0.0000 line_retrace_mv 0.0000}}
 
 # Outside the range the slope is free, and the second sweep holds the curve instead
 
@@ -96,8 +111,8 @@ test guard-retrace-short {a second sweep with a point missing fails} -body {
         guard_wide_down_short.txt] 0
 } -result refused
 
-test guard-retrace-absent {tc_wide without its second sweep fails} -body {
-    lindex [verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt] 0
+test guard-retrace-absent {a run without its second sweep fails} -body {
+    lindex [verdict tc [case guard_smooth.txt] guard_op_27c.txt guard_log_gmin.txt guard_none.txt] 0
 } -result refused
 
 # The fresh operating point
@@ -112,11 +127,15 @@ test guard-op-below-past {an operating point 0.11 mV below the sweep is refused}
 
 test guard-op-under {an operating point 0.09 mV away passes} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c_under.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0900}}
+} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0900 tc_retrace_mv 0.0000}}
 
 test guard-op-garbled {an operating point that is no number fails} -body {
     verdict tc [case guard_smooth.txt] guard_op_garbled.txt
 } -match glob -result {refused {*line 1: 'abc' is not a finite number}}
+
+test guard-op-no-equals {an operating point line without its equals sign fails} -body {
+    verdict tc [case guard_smooth.txt] guard_op_no_equals.txt
+} -match glob -result {refused {*line 1: not 'name = value': vref_op_27c 1.0380000000e+00}}
 
 test guard-op-other {an operating point under another name fails} -body {
     verdict tc [case guard_smooth.txt] guard_op_other_name.txt
@@ -190,14 +209,16 @@ test guard-retrace-last {the larger disagreement last} -body {
 test guard-command {the command prints the figures of a run folder and exits 0} -body {
     set folder [makeDirectory guard_run]
     file copy -force [fixture tc-fast-cold-true-path.txt] [file join $folder vref_t.txt]
+    file copy -force [reversed [fixture tc-fast-cold-true-path.txt]] [file join $folder vref_t_down.txt]
     file copy -force [case guard_op_fast_cold.txt] [file join $folder vref_op.txt]
     file copy -force [case guard_log_gmin.txt] [file join $folder run.log]
     exec tclsh bin/cabin guard -bench tc -dir $folder
-} -result "tc_slope_max_mv_per_k = 0.041906\ntc_op_error_mv = 0"
+} -result "tc_slope_max_mv_per_k = 0.041906\ntc_op_error_mv = 0\ntc_retrace_mv = 0"
 
 test guard-command-refuses {the command exits 1 on a false path} -body {
     set folder [makeDirectory guard_run_false]
     file copy -force [fixture tc-fast-cold-false-path.txt] [file join $folder vref_t.txt]
+    file copy -force [fixture tc-fast-cold-true-path.txt] [file join $folder vref_t_down.txt]
     file copy -force [case guard_op_fast_cold.txt] [file join $folder vref_op.txt]
     file copy -force [case guard_log_gmin.txt] [file join $folder run.log]
     list [catch {exec tclsh bin/cabin guard -bench tc -dir $folder} message] \

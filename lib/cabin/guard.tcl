@@ -2,22 +2,22 @@
 
 namespace eval cabin::guard {
     # Per bench: the swept table, the range where the slope bound holds, the steepest slope of
-    # a true curve there (V per K or V per V), the fresh operating points that the sweep must
-    # pass through, and a second sweep that must retrace the first. doc/dc_paths.md derives
-    # the bounds.
+    # a true curve there (V per K or V per V), the fresh operating point that the sweep must
+    # pass through, and the sweep in the other direction that must retrace it.
+    # doc/dc_paths.md derives the bounds.
     variable benches {
         tc {
-            table vref_t.txt low -40 high 125 slope 0.4e-3 unit mV/K figure slope_max_mv_per_k
+            table vref_t.txt low -40 high 125 slope 2.5e-3 unit mV/K figure slope_max_mv_per_k
             points {vref_op_27c 27}
-            retrace {}
+            retrace vref_t_down.txt
         }
         line {
-            table vref_vdd.txt low 2.7 high 3.6 slope 0.18 unit mV/V figure slope_max_mv_per_v
+            table vref_vdd.txt low 2.7 high 3.6 slope 3.0 unit mV/V figure slope_max_mv_per_v
             points {vref_op_3v3 3.3}
-            retrace {}
+            retrace vref_vdd_down.txt
         }
         tc_wide {
-            table vref_t_wide.txt low -40 high 125 slope 0.4e-3 unit mV/K figure slope_max_mv_per_k
+            table vref_t_wide.txt low -40 high 125 slope 2.5e-3 unit mV/K figure slope_max_mv_per_k
             points {vref_op_27c 27}
             retrace vref_t_wide_down.txt
         }
@@ -69,14 +69,11 @@ proc cabin::guard::points {path names} {
         fail "$path: no operating points written"
     }
     set found {}
-    set number 0
-    foreach line [split [cabin::slurp $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name text]} {
-            fail "$path: line $number: not 'name = value': $line"
+    foreach line [cabin::characterise::table_lines $path] {
+        lassign $line number fields
+        lassign $fields name equals text
+        if {[llength $fields] != 3 || $equals ne "=" || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            fail "$path: line $number: not 'name = value': [join $fields]"
         }
         set value [cabin::number $text]
         if {$value eq ""} {
@@ -147,8 +144,8 @@ proc cabin::guard::fallbacks {log} {
     return [llength [lsearch -all [split [cabin::slurp $log] \n] *$fallback*]]
 }
 
-# Checks a run of BENCH from its swept table, its operating points, its log and, where the
-# bench has one, its second sweep. Returns the guard's figures as a dict, or fails with the reason.
+# Checks a run of BENCH from its swept table, its operating point, its log and its second
+# sweep. Returns the guard's figures as a dict, or fails with the reason.
 proc cabin::guard::check {bench path op_path log {again_path ""}} {
     variable benches
     variable agreement
@@ -186,17 +183,15 @@ proc cabin::guard::check {bench path op_path log {again_path ""}} {
     }
     dict set figures ${bench}_op_error_mv [expr {$op_error * 1e3}]
 
-    if {[dict get $guard retrace] ne ""} {
-        if {$again_path eq ""} {
-            fail "bench $bench: no second sweep given"
-        }
-        lassign [retrace $rows [table $again_path] $path $again_path] difference x
-        if {$difference > $agreement} {
-            fail [format "%s: the sweeps up and down are %.4f mV apart at %s (at most %.4f mV)" \
-                $path [expr {$difference * 1e3}] $x [expr {$agreement * 1e3}]]
-        }
-        dict set figures ${bench}_retrace_mv [expr {$difference * 1e3}]
+    if {$again_path eq ""} {
+        fail "bench $bench: no second sweep given"
     }
+    lassign [retrace $rows [table $again_path] $path $again_path] difference x
+    if {$difference > $agreement} {
+        fail [format "%s: the sweeps up and down are %.4f mV apart at %s (at most %.4f mV)" \
+            $path [expr {$difference * 1e3}] $x [expr {$agreement * 1e3}]]
+    }
+    dict set figures ${bench}_retrace_mv [expr {$difference * 1e3}]
     return $figures
 }
 
@@ -207,12 +202,9 @@ proc cabin::guard::run {bench folder log} {
         fail "no guard for bench '$bench', expected one of [join [dict keys $benches] {, }]"
     }
     set guard [dict get $benches $bench]
-    set again ""
-    if {[dict get $guard retrace] ne ""} {
-        set again [file join $folder [dict get $guard retrace]]
-    }
     return [check $bench [file join $folder [dict get $guard table]] \
-        [file join $folder vref_op.txt] [file join $folder $log] $again]
+        [file join $folder vref_op.txt] [file join $folder $log] \
+        [file join $folder [dict get $guard retrace]]]
 }
 
 proc cabin::guard::main {argv} {

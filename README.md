@@ -63,6 +63,7 @@ first whole block is kept as a test case (`tests/cases/bandgap.start.json`).
 | `cabin matching` | netlist extracted by signoff, sizing terms of `build/design/bandgap.json` | `build/matching/split.json`: VREF sigma over 200 seeds for each device group, against the predicted terms |
 | `cabin netlist` | design | `cells/bandgap.spice` |
 | `cabin layout` | design | `build/gds/bandgap.gds` |
+| `cabin guard -bench B [-dir D] [-log L]` | a run folder of the tc, tc_wide or line bench (default `$SIGNOFF_DIR`, log `run.log`) | the guard's figures, or exit 1 when the sweep left the true curve (`doc/dc_paths.md`); signoff runs it after each run of those benches |
 | `cabin equilibria [-netlist N]` | design (or netlist N), corners tt, slow_cold and fast_cold of `signoff/bandgap.toml` | `build/equilibria/equilibria.json`: the equilibria with PG broken at the leg gates, with and without the start-up |
 
 ## Set-up
@@ -100,8 +101,8 @@ SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on
 | `spec/` | the specification, the two unlocked crossings, and the amplifier sizes picked by hand |
 | `cells/` | generated SPICE schematic (committed; the first line says so) |
 | `layout/` | KLayout Python glue |
-| `benches/` | ngspice decks that signoff runs, and `loop.tcl`, the loop-gain bench (a command bench that breaks the loop in the netlist signoff gives it) |
+| `benches/` | ngspice decks that signoff runs, and `loop.tcl`, the loop-gain bench (a command bench that breaks the loop in the netlist signoff gives it). The tc, tc_wide and line decks also sweep back and take a fresh operating point, for the guard |
 | `signoff/` | configuration, the locked copy of the limits, the pending list |
 | `scripts/` | `box_tc.py`, the box TC recomputed from a tc bench table with numpy |
-| `tests/` | tcltest suites, pytest cases, `cases/` (own inputs), `fixtures/`, `faults/` |
-| `doc/` | the equations and the characterisation, design review table |
+| `tests/` | tcltest suites, pytest cases, `cases/` (own inputs), `fixtures/` (tables recorded from sign-off runs), `faults/` |
+| `doc/` | the equations and the characterisation, the DC paths of the benches and their solver options, design review table |

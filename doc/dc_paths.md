@@ -1,0 +1,123 @@
+# DC paths of the benches
+
+The bandgap's legs carry a few nanoamperes an instance, and some of its nodes sit behind
+hundreds of megohms. ngspice's default tolerances are too coarse for that. Its absolute current
+tolerance (abstol, 1 pA) is a sizeable part of a leg current, and its node voltage tolerance
+(vntol, 1 uV) lets Newton stop early on a node where a picoampere error moves the voltage by
+millivolts. With reltol=1e-4 alone, the operating point of the extracted block at fast_cold
+failed gmin and source stepping, ngspice took it from its transient fallback, and the tc sweep
+then followed a path 1.4 mV below the true curve from -39 C onwards (232.9 ppm/C against
+18.74 ppm/C). Whether that happened depended on the names that Magic gave the extracted net
+pieces, so one clean build failed and the next passed.
+
+## Options
+
+Every bench of the sign-off and every ngspice run of the tool use the same options, set once in
+the `[spice]` table of `signoff/bandgap.toml` and in `cabin::ngspice::options`, which a unit
+test holds equal:
+
+    reltol=1e-4 abstol=1e-15 vntol=1e-9
+
+With these the failing fast_cold sweep converged by gmin stepping and stayed on the true curve.
+Tighter still costs run time without changing a figure, and `rshunt`, which removes the last
+fallback below, adds a conductance from every node to ground and is not used.
+
+The tool treats a run whose log shows the fallback ("Transient op started") as failed, like an
+ngspice error, so none of its own sweeps, fits or schematic corrections rests on such a point.
+
+## Fallbacks before and after
+
+A bench counts once for each corner at which its log shows the fallback.
+
+| Bench | Before: clean clone of 025eef8 | Before: the failing build of issue 17 | After |
+|---|---|---|---|
+| tc | 0 of 7 | 2 of 7 (fast_cold, fast_hot_low) | |
+| tc_wide | 0 of 7 | | |
+| line | 0 of 7 | | |
+| psrr, noise | 0 of 7 each | | |
+| mc | 0 of 40 | | |
+| loop | 0 of 7 | | |
+| startup | 5 of 7 (fast_cold, fast_hot, fast_hot_low, slow_cold, slow_devices_fast_passives) | | |
+
+In the clean clone of 025eef8 (`make test` on 8 cores) the startup bench at fast_hot and
+fast_hot_low hung in the fallback for more than 20 minutes. The failing build is the clean
+build of 025eef8 that issue 17 reports, which ended SIGNOFF FAIL; only its tc figures are
+known here.
+
+The fallback that remains is the first point of the startup bench's DC sweep of VDD from 0 V,
+where every device is off and ngspice finds the matrix singular. It stays on the pending list
+(`cabin:benches:dc_paths`) until the startup bench is rebuilt to judge its DC path point by
+point. Runs of that bench with the new options on the extracted block of 025eef8 (outside CI)
+finished at every corner, with the fallback at tt, slow_cold, slow_devices_fast_passives and
+fast_cold and none at fast_hot and fast_hot_low.
+
+## Guards of the swept benches
+
+A tolerance makes a false path unlikely, but it does not prove that a sweep followed the true
+curve. The tc, tc_wide and line benches therefore check their own sweep with
+`bin/cabin guard`, which signoff runs after each run of the deck. When a check fails, the
+command exits with 1 and signoff sets none of that run's figures, so the rows of the bench fail
+at that corner instead of taking a false figure. The guard refuses a run when
+
+- the log shows the transient fallback,
+- two neighbouring points inside the specified range differ by more than the slope bound below,
+- a fresh operating point, taken after `reset` at the same corner (27 C for tc and tc_wide,
+  3.3 V for line), lies more than 0.1 mV from the sweep's point,
+- the same sweep run the other way (125 C down to -40 C, 175 C down to -55 C, 3.6 V down to
+  2.7 V) lies more than 0.1 mV from the first at any point,
+- or a table or the operating point is missing, empty, garbled or off the sweep's grid.
+
+Each sweep back starts from a fresh operating point at the far end of the range, so together
+with the point at 27 C or 3.3 V every sweep is compared with three independent solutions. The
+figures that the guard prints (for example `tc_slope_max_mv_per_k`, `tc_op_error_mv` and
+`tc_retrace_mv`) go into the sign-off's table beside the bench's own.
+
+Note that signoff counts a run without figures as an error of the bench, not as a failed row, so
+a planted fault is caught only where its true curve passes the guard. The slope bounds are
+therefore set by what any true curve of the core can do, faulted or not, and not by what the
+specification allows.
+
+### Slope bound of the tc sweep
+
+Inside -40 C to 125 C the true VREF is VBE3 plus a PTAT term, and the two have slopes of
+opposite sign. Their sum is therefore never steeper than the steeper of the two. The steepest
+VBE slope in our own characterisation is 2.40 mV/K, for a unit npn13G2 at 1.25 nA near 125 C
+with hbt bcs (`build/char/hbt_bcs.csv`), and the PTAT term of the sized core rises by
+G (k/q) ln(N K) = 4.18 x 86.2 uV/K x ln 48 = 1.39 mV/K. The collector-substrate leakage adds at
+most 0.13 mV/K at 125 C (a rise of at most 1.5 mV, growing eightfold every 25 K). The bound is
+2.5 mV/K.
+
+The true curves of the sized block step by at most 0.067 mV/K (slow_devices_fast_passives),
+and the two planted faults of the core by at most 0.53 mV/K (emitter ratio 1, fast_devices_slow_passives)
+and 0.41 mV/K (R1 a fifth short, slow_devices_fast_passives). The false path of the failing build
+steps by 39.9 mV from -40 C to -39 C. A smaller false step that stays within the bound is left to
+the operating point at 27 C and the sweep back, which both lie 1.3 mV or more off that path.
+
+Above 125 C the leakage lifts VREF by up to 5 mV/K, so the tc_wide sweep is held by the slope
+bound only inside -40 C to 125 C, and over its whole range by the sweep back.
+
+### Slope bound of the line sweep
+
+VREF follows VDD only through the unit current of the mirror. If the loop did nothing at all and
+PG stayed put, each volt of VDD would change the mirror's VSG by a volt, and VREF would move by
+(I R2 + VT)(gm/ID) of the mirror units. With I R2 + VT near 0.48 V this is about 3 V/V for
+units at a gm/ID of up to 6 /V (today's units run near 2 /V). The loop only reduces it. The bound is 3 V/V, or 30 mV for the bench's 10 mV steps.
+It refuses only gross jumps, and the 20 mV jumps that the line bench once took at slow_cold with
+ngspice's default reltol would pass it. Those are caught by the operating point at 3.3 V and the
+sweep back. The steepest true step of the sized block is 0.006 mV (0.58 mV/V, fast_hot).
+
+## Reproducible layout
+
+KLayout wrote the build time into the GDS header and every cell, so two builds of the same
+design differed in their bytes. The layout is now written with `gds2_write_timestamps` off,
+and its cells in KLayout's fixed order, so the same design gives the same file in any folder
+(`layout-reproducible` in `tests/layout.test`).
+
+## Run time
+
+| Run | `make test` |
+|---|---|
+| landing run of issue 10 (025eef8, CI) | 1329 s |
+| clean clone of 025eef8 on this machine | |
+| after, first clean clone | |
+| after, second clean clone | |
