@@ -38,6 +38,14 @@ proc cabin::guard::fail {message} {
     throw {CABIN GUARD} $message
 }
 
+proc cabin::guard::bench {name} {
+    variable benches
+    if {![dict exists $benches $name]} {
+        fail "no guard for bench '$name', expected one of [join [dict keys $benches] {, }]"
+    }
+    return [dict get $benches $name]
+}
+
 # A two-column table of sweep variable and VREF, as wrdata writes it
 proc cabin::guard::table {path} {
     if {![file isfile $path]} {
@@ -144,15 +152,11 @@ proc cabin::guard::fallbacks {log} {
     return [llength [lsearch -all [split [cabin::slurp $log] \n] *$fallback*]]
 }
 
-# Checks a run of BENCH from its swept table, its operating point, its log and its second
-# sweep. Returns the guard's figures as a dict, or fails with the reason.
-proc cabin::guard::check {bench path op_path log {again_path ""}} {
-    variable benches
+# Checks a run of BENCH from its swept table, its operating point, its log and its sweep
+# back. Returns the guard's figures as a dict, or fails with the reason.
+proc cabin::guard::check {bench path op_path log again_path} {
     variable agreement
-    if {![dict exists $benches $bench]} {
-        fail "no guard for bench '$bench', expected one of [join [dict keys $benches] {, }]"
-    }
-    set guard [dict get $benches $bench]
+    set guard [cabin::guard::bench $bench]
     set rows [table $path]
     set count [fallbacks $log]
     if {$count > 0} {
@@ -183,9 +187,6 @@ proc cabin::guard::check {bench path op_path log {again_path ""}} {
     }
     dict set figures ${bench}_op_error_mv [expr {$op_error * 1e3}]
 
-    if {$again_path eq ""} {
-        fail "bench $bench: no second sweep given"
-    }
     lassign [retrace $rows [table $again_path] $path $again_path] difference x
     if {$difference > $agreement} {
         fail [format "%s: the sweeps up and down are %.4f mV apart at %s (at most %.4f mV)" \
@@ -197,11 +198,7 @@ proc cabin::guard::check {bench path op_path log {again_path ""}} {
 
 # The run of BENCH in FOLDER, with the file names of its deck
 proc cabin::guard::run {bench folder log} {
-    variable benches
-    if {![dict exists $benches $bench]} {
-        fail "no guard for bench '$bench', expected one of [join [dict keys $benches] {, }]"
-    }
-    set guard [dict get $benches $bench]
+    set guard [cabin::guard::bench $bench]
     return [check $bench [file join $folder [dict get $guard table]] \
         [file join $folder vref_op.txt] [file join $folder $log] \
         [file join $folder [dict get $guard retrace]]]

@@ -16,11 +16,27 @@ Every bench of the sign-off and every ngspice run of the tool use the same optio
 the `[spice]` table of `signoff/bandgap.toml` and in `cabin::ngspice::options`, which a unit
 test holds equal:
 
-    reltol=1e-4 abstol=1e-15 vntol=1e-9
+    reltol=1e-4 abstol=1e-15 vntol=1e-9 noopiter
 
-With these the failing fast_cold sweep converged by gmin stepping and stayed on the true curve.
-Tighter still costs run time without changing a figure, and `rshunt`, which removes the last
-fallback below, adds a conductance from every node to ground and is not used.
+With the tolerances the failing fast_cold sweep converged by gmin stepping and stayed on the
+true curve. `noopiter` makes ngspice begin every operating point with gmin stepping instead of a
+plain Newton solve. It matters at the first point of the startup bench's sweep of VDD from 0 V.
+There every device is off, the strings of rppd units between off transistors have no DC path
+to any rail, and the plain Newton solve meets a singular matrix. With the tolerances alone, the
+gmin and source stepping that follow failed on one of four extractions of the same GDS at
+fast_hot and fast_hot_low, and the transient fallback then ran until our 300 s limit (the
+sign-off's run of 025eef8 gave up after about 25 minutes with "timestep too small"). With
+`noopiter` true gmin stepping solved that point on all four extractions.
+
+We tried and left out:
+
+| Option | What it did at the startup bench's 0 V point |
+|---|---|
+| `rshunt=1e15`, with the tolerances | solved fast_hot and fast_hot_low too, but adds a conductance from every node to ground, and kept one or two fallbacks at fast_cold |
+| `rshunt=1e12`, with reltol alone | no fallback at fast_cold, but 1 pA/V at every node is comparable to the leakage that holds the zero-current state, so it could start a core that has no start-up |
+| `gmin=1e-15`, with reltol alone | two fallbacks at fast_cold instead of one |
+| `gminsteps=20 srcsteps=20`, with reltol alone | six fallbacks at fast_cold |
+| `itl1=1000`, with the tolerances | still in gmin stepping at fast_hot after 150 s, stopped there |
 
 The tool treats a run whose log shows the fallback ("Transient op started") as failed, like an
 ngspice error, so none of its own sweeps, fits or schematic corrections rests on such a point.
@@ -39,9 +55,11 @@ A bench counts once for each corner at which its log shows the fallback.
 | loop | 0 of 7 | | |
 | startup | 5 of 7 (fast_cold, fast_hot, fast_hot_low, slow_cold, slow_devices_fast_passives) | | |
 
-In the clean clone of 025eef8 (`make test` on 8 cores) the startup bench at fast_hot and
-fast_hot_low hung in the fallback for more than 20 minutes. The failing build is the clean
-build of 025eef8 that issue 17 reports, which ended SIGNOFF FAIL; only its tc figures are
+In the clean clone of 025eef8 (`make test` on this machine, 8 cores) the fallback of the startup
+bench at fast_hot and fast_hot_low ran for about 25 minutes and then failed ("Transient op
+failed, timestep too small"), so that run ended SIGNOFF FAIL on the startup rows. Its tc
+figures were on the true curve (18.74 ppm/C at fast_cold). The failing build is the clean build
+of 025eef8 that issue 17 reports, which ended SIGNOFF FAIL on tc_box; only its tc figures are
 known here.
 
 The fallback that remains is the first point of the startup bench's DC sweep of VDD from 0 V,
@@ -112,6 +130,13 @@ KLayout wrote the build time into the GDS header and every cell, so two builds o
 design differed in their bytes. The layout is now written with `gds2_write_timestamps` off,
 and its cells in KLayout's fixed order, so the same design gives the same file in any folder
 (`layout-reproducible` in `tests/layout.test`).
+
+That alone does not give the same extracted netlist. Two runs of `signoff run
+signoff/bandgap.toml --only pex` on one GDS (the build of fb8a92a) gave netlists of the same
+devices and parasitics whose net pieces carry other names (`a__label5xt33` in one,
+`a__label5xt46` in the other), and the sign-off's extraction is not ours to change. The options
+and guards above therefore have to hold for any naming, and the figures of two clean clones are
+compared in the table below.
 
 ## Run time
 
