@@ -22,7 +22,8 @@ echo "vce_max_v = $&vce"
 wrdata vref_t_wide.txt v(vref)
 
 * the same sweep downwards, and a fresh operating point at 27 C, for the guard. Above 125 C
-* the true curve is too steep for a step bound, so the two sweeps must agree instead.
+* the leakage makes the true curve steeper than the guard's slope bound, so there only the two
+* sweeps hold it.
 reset
 dc temp 175 -55 -1
 wrdata vref_t_wide_down.txt v(vref)

@@ -2,9 +2,8 @@
 
 The bandgap's legs carry a few nanoamperes an instance, and some of its nodes sit behind
 hundreds of megohms. ngspice's default tolerances are too coarse for that. Its absolute current
-tolerance (abstol, 1 pA) is a sizeable part of a leg current, and its node voltage tolerance
-(vntol, 1 uV) lets Newton stop early on a node where a picoampere error moves the voltage by
-millivolts. With reltol=1e-4 alone, the operating point of the extracted block at fast_cold
+tolerance (abstol, 1 pA) is as large as the collector-substrate leakage of one npn13G2 near
+100 C, and on a node of 100 Mohm a picoampere that Newton leaves unsolved stands for 0.1 mV. With reltol=1e-4 alone, the operating point of the extracted block at fast_cold
 failed gmin and source stepping, ngspice took it from its transient fallback, and the tc sweep
 then followed a path 1.4 mV below the true curve from -39 C onwards (232.9 ppm/C against
 18.74 ppm/C). Whether that happened depended on the names that Magic gave the extracted net
@@ -23,17 +22,18 @@ true curve. `noopiter` makes ngspice begin every operating point with gmin stepp
 plain Newton solve. It matters at the first point of the startup bench's sweep of VDD from 0 V.
 There every device is off, the strings of rppd units between off transistors have no DC path
 to any rail, and the plain Newton solve meets a singular matrix. With the tolerances alone, the
-gmin and source stepping that follow failed on one of four extractions of the same GDS at
+gmin and source stepping that follow failed on one of three extractions of the same GDS at
 fast_hot and fast_hot_low, and the transient fallback then ran until our 300 s limit (the
 sign-off's run of 025eef8 gave up after about 25 minutes with "timestep too small"). With
-`noopiter` true gmin stepping solved that point on all four extractions.
+`noopiter` true gmin stepping solved that point at fast_hot on all four extractions that we
+ran and at fast_hot_low on three.
 
 We tried and left out:
 
 | Option | What it did at the startup bench's 0 V point |
 |---|---|
 | `rshunt=1e15`, with the tolerances | solved fast_hot and fast_hot_low too, but adds a conductance from every node to ground, and kept one or two fallbacks at fast_cold |
-| `rshunt=1e12`, with reltol alone | no fallback at fast_cold, but 1 pA/V at every node is comparable to the leakage that holds the zero-current state, so it could start a core that has no start-up |
+| `rshunt=1e12`, with reltol alone | no fallback at fast_cold, but 1 pA/V at every node is comparable to the leakage that holds the zero-current state, so it may start a core that has no start-up (not tried) |
 | `gmin=1e-15`, with reltol alone | two fallbacks at fast_cold instead of one |
 | `gminsteps=20 srcsteps=20`, with reltol alone | six fallbacks at fast_cold |
 | `itl1=1000`, with the tolerances | still in gmin stepping at fast_hot after 150 s, stopped there |
@@ -43,17 +43,18 @@ ngspice error, so none of its own sweeps, fits or schematic corrections rests on
 
 ## Fallbacks before and after
 
-A bench counts once for each corner at which its log shows the fallback.
+A bench counts once for each corner at which its log shows the fallback. "After" is the
+`make test` run of 1485b5d on a clean clone (8 cores).
 
 | Bench | Before: clean clone of 025eef8 | Before: the failing build of issue 17 | After |
 |---|---|---|---|
-| tc | 0 of 7 | 2 of 7 (fast_cold, fast_hot_low) | |
-| tc_wide | 0 of 7 | | |
-| line | 0 of 7 | | |
-| psrr, noise | 0 of 7 each | | |
-| mc | 0 of 40 | | |
-| loop | 0 of 7 | | |
-| startup | 5 of 7 (fast_cold, fast_hot, fast_hot_low, slow_cold, slow_devices_fast_passives) | | |
+| tc | 0 of 7 | 2 of 7 (fast_cold, fast_hot_low) | 0 of 7 |
+| tc_wide | 0 of 7 | not known | 0 of 7 |
+| line | 0 of 7 | not known | 0 of 7 |
+| psrr, noise | 0 of 7 each | not known | 0 of 7 each |
+| mc | 0 of 40 | not known | 0 of 40 |
+| loop | 0 of 7 | not known | 0 of 7 |
+| startup | 5 of 7 (fast_cold, fast_hot, fast_hot_low, slow_cold, slow_devices_fast_passives) | not known | 4 of 7 (tt, slow_cold, slow_devices_fast_passives, fast_cold) |
 
 In the clean clone of 025eef8 (`make test` on this machine, 8 cores) the fallback of the startup
 bench at fast_hot and fast_hot_low ran for about 25 minutes and then failed ("Transient op
@@ -63,11 +64,15 @@ of 025eef8 that issue 17 reports, which ended SIGNOFF FAIL on tc_box; only its t
 known here.
 
 The fallback that remains is the first point of the startup bench's DC sweep of VDD from 0 V,
-where every device is off and ngspice finds the matrix singular. It stays on the pending list
+where every device is off and the matrix is singular. There it finishes within about a minute
+and the sweep goes on from a point where every node is near 0 V. It stays on the pending list
 (`cabin:benches:dc_paths`) until the startup bench is rebuilt to judge its DC path point by
-point. Runs of that bench with the new options on the extracted block of 025eef8 (outside CI)
-finished at every corner, with the fallback at tt, slow_cold, slow_devices_fast_passives and
-fast_cold and none at fast_hot and fast_hot_low.
+point.
+
+In the run after, the guards found the sweeps of every corner on the true curve. The fresh
+operating points lay within 3 uV of the sweeps and the sweeps back within 0.9 uV (largest:
+tc_op_error_mv 3.0e-6 at fast_hot, tc_retrace_mv 8.5e-4 at fast_hot, line_retrace_mv 8.4e-4 at
+fast_cold), against the 0.1 mV allowed.
 
 ## Guards of the swept benches
 
@@ -106,10 +111,11 @@ most 0.13 mV/K at 125 C (a rise of at most 1.5 mV, growing eightfold every 25 K)
 2.5 mV/K.
 
 The true curves of the sized block step by at most 0.067 mV/K (slow_devices_fast_passives),
-and the two planted faults of the core by at most 0.53 mV/K (emitter ratio 1, fast_devices_slow_passives)
-and 0.41 mV/K (R1 a fifth short, slow_devices_fast_passives). The false path of the failing build
-steps by 39.9 mV from -40 C to -39 C. A smaller false step that stays within the bound is left to
-the operating point at 27 C and the sweep back, which both lie 1.3 mV or more off that path.
+and those of the two planted faults of the core by at most 0.53 mV/K (emitter ratio 1,
+fast_devices_slow_passives) and 0.41 mV/K (R1 a fifth short, slow_devices_fast_passives), in the
+fault runs of the sign-off of ae21f10. The false path of the failing build steps by 39.9 mV
+from -40 C to -39 C. A smaller false step within the bound is left to the operating point at
+27 C and the sweep back, which lie 1.3 mV and more off that path.
 
 Above 125 C the leakage lifts VREF by up to 5 mV/K, so the tc_wide sweep is held by the slope
 bound only inside -40 C to 125 C, and over its whole range by the sweep back.
@@ -119,9 +125,10 @@ bound only inside -40 C to 125 C, and over its whole range by the sweep back.
 VREF follows VDD only through the unit current of the mirror. If the loop did nothing at all and
 PG stayed put, each volt of VDD would change the mirror's VSG by a volt, and VREF would move by
 (I R2 + VT)(gm/ID) of the mirror units. With I R2 + VT near 0.48 V this is about 3 V/V for
-units at a gm/ID of up to 6 /V (today's units run near 2 /V). The loop only reduces it. The bound is 3 V/V, or 30 mV for the bench's 10 mV steps.
-It refuses only gross jumps, and the 20 mV jumps that the line bench once took at slow_cold with
-ngspice's default reltol would pass it. Those are caught by the operating point at 3.3 V and the
+units at a gm/ID of up to 6 /V (today's units run near 2 /V). The loop only reduces it. The
+bound is 3 V/V, or 30 mV for the bench's 10 mV steps. It refuses only gross jumps, and the
+20 mV jumps that the line bench once took at slow_cold with ngspice's default reltol would pass
+it. Those are caught by the operating point at 3.3 V and the
 sweep back. The steepest true step of the sized block is 0.006 mV (0.58 mV/V, fast_hot).
 
 ## Reproducible layout
@@ -135,14 +142,17 @@ That alone does not give the same extracted netlist. Two runs of `signoff run
 signoff/bandgap.toml --only pex` on one GDS (the build of fb8a92a) gave netlists of the same
 devices and parasitics whose net pieces carry other names (`a__label5xt33` in one,
 `a__label5xt46` in the other), and the sign-off's extraction is not ours to change. The options
-and guards above therefore have to hold for any naming, and the figures of two clean clones are
-compared in the table below.
+and guards above therefore have to hold for any naming (pending row `cabin:benches:dc_paths`,
+marked `tool:`).
 
 ## Run time
 
-| Run | `make test` |
-|---|---|
-| landing run of issue 10 (025eef8, CI) | 1329 s |
-| clean clone of 025eef8 on this machine | |
-| after, first clean clone | |
-| after, second clean clone | |
+| Run | `make test` | sign-off spec | sign-off faults |
+|---|---|---|---|
+| landing run of issue 10 (025eef8, CI) | 1329 s | | |
+| clean clone of 025eef8 on this machine, ended SIGNOFF FAIL | 2647 s | 1748 s | 396 s |
+| clean clone of 1485b5d on this machine, SIGNOFF OPEN | 1342 s | 221 s | 409 s |
+
+Most of the time before went into the startup bench's fallback at fast_hot and fast_hot_low.
+A clean clone of ae21f10, which had the tolerances but neither `noopiter` nor the sweeps back,
+ran the spec step in 286 s.
