@@ -65,16 +65,16 @@ test guard-smooth {a smooth bow passes} -body {
 } -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000}}
 
 test guard-step-up-past {a rise of 2.51 mV in 1 K is refused} -body {
-    lindex [verdict tc [case guard_step_up_past.txt] guard_op_27c.txt] 0
-} -result refused
+    verdict tc [case guard_step_up_past.txt] guard_op_27c.txt
+} -match glob -result {refused {*VREF steps by 2.5100 mV from 28 to 29*within 2.5 mV/K*}}
 
 test guard-step-up-under {a rise of 2.49 mV in 1 K passes} -body {
     verdict tc [case guard_step_up_under.txt] guard_op_27c.txt
 } -result {passed {tc_slope_max_mv_per_k 2.4900 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000}}
 
 test guard-step-down-past {a fall of 2.51 mV in 1 K is refused} -body {
-    lindex [verdict tc [case guard_step_down_past.txt] guard_op_27c.txt] 0
-} -result refused
+    verdict tc [case guard_step_down_past.txt] guard_op_27c.txt
+} -match glob -result {refused {*VREF steps by 2.5100 mV from 28 to 29*within 2.5 mV/K*}}
 
 test guard-step-down-under {a fall of 2.49 mV in 1 K passes} -body {
     lindex [verdict tc [case guard_step_down_under.txt] guard_op_27c.txt] 0
@@ -107,13 +107,12 @@ test guard-retrace-under {sweeps 0.09 mV apart at 126 C pass} -body {
 } -result {passed {tc_wide_slope_max_mv_per_k 0.1000 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0900}}
 
 test guard-retrace-short {a second sweep with a point missing fails} -body {
-    lindex [verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt \
-        guard_wide_down_short.txt] 0
-} -result refused
+    verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down_short.txt
+} -match glob -result {refused {*guard_wide_down_short.txt: 6 points, *guard_wide_up.txt has 7}}
 
 test guard-retrace-absent {a run without its second sweep fails} -body {
-    lindex [verdict tc [case guard_smooth.txt] guard_op_27c.txt guard_log_gmin.txt guard_none.txt] 0
-} -result refused
+    verdict tc [case guard_smooth.txt] guard_op_27c.txt guard_log_gmin.txt guard_none.txt
+} -match glob -result {refused {*guard_none.txt: no table written}}
 
 # The fresh operating point
 
@@ -122,8 +121,8 @@ test guard-op-past {an operating point 0.11 mV above the sweep is refused} -body
 } -match glob -result {refused {*at 27 is 1.038000 V in the sweep and 1.038110 V*0.1100 mV apart*}}
 
 test guard-op-below-past {an operating point 0.11 mV below the sweep is refused} -body {
-    lindex [verdict tc [case guard_smooth.txt] guard_op_27c_below_past.txt] 0
-} -result refused
+    verdict tc [case guard_smooth.txt] guard_op_27c_below_past.txt
+} -match glob -result {refused {*at 27 is 1.038000 V in the sweep and 1.037890 V*0.1100 mV apart*}}
 
 test guard-op-under {an operating point 0.09 mV away passes} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c_under.txt
@@ -157,8 +156,8 @@ test guard-fallback {a run whose operating point needed the transient fallback f
 } -match glob -result {refused {*transient fallback (1 times)}}
 
 test guard-log-missing {a run without a log fails} -body {
-    lindex [verdict tc [case guard_smooth.txt] guard_op_27c.txt guard_log_none.txt] 0
-} -result refused
+    verdict tc [case guard_smooth.txt] guard_op_27c.txt guard_log_none.txt
+} -match glob -result {refused {*guard_log_none.txt: no log of the run}}
 
 # Garbled and missing tables
 
@@ -177,8 +176,8 @@ foreach {name file reason} {
 }
 
 test guard-bench-unknown {a bench without a guard fails} -body {
-    lindex [verdict psrr [case guard_smooth.txt] guard_op_27c.txt] 0
-} -result refused
+    verdict psrr [case guard_smooth.txt] guard_op_27c.txt
+} -match glob -result {refused {no guard for bench 'psrr'*}}
 
 # The steepest step and the largest disagreement, whichever comes first
 
