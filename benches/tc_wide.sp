@@ -5,7 +5,10 @@ Cload vref 0 2p
 
 .control
 set num_threads=1
-dc temp -55 175 1
+
+* from the hot end, where the operating point solves readily; a fresh start at -55 C with ss
+* devices took ngspice's transient fallback and the sweep followed a false path
+dc temp 175 -55 -1
 meas dc vref_27_v find v(vref) at=27
 let vref_max = vecmax(v(vref))
 let vref_min = vecmin(v(vref))
@@ -21,17 +24,19 @@ echo "tc_ppm = $&tc"
 echo "vce_max_v = $&vce"
 wrdata vref_t_wide.txt v(vref)
 
-* the same sweep downwards, and a fresh operating point at 27 C, for the guard. Above 125 C
-* the leakage makes the true curve steeper than the guard's slope bound, so there only the two
-* sweeps hold it.
-reset
-dc temp 175 -55 -1
-wrdata vref_t_wide_down.txt v(vref)
+* a fresh operating point at 27 C, and from there the same range again in two sweeps, for the
+* guard
 reset
 option temp=27
 op
 let vref_op_27c = v(vref)
 set numdgt=10
 print vref_op_27c > vref_op.txt
+reset
+dc temp 27 -55 -1
+wrdata vref_t_wide_cold.txt v(vref)
+reset
+dc temp 27 175 1
+wrdata vref_t_wide_hot.txt v(vref)
 .endc
 .end

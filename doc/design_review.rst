@@ -233,12 +233,16 @@ Findings after the sized block
        alone the operating point at -40 C came from ngspice's transient fallback, the -39 C
        point landed 40 mV low and the sweep then followed a path 1.4 mV below the true curve.
      - high
-     - The sign-off and the tool solve with reltol=1e-4, abstol=1e-15 and vntol=1e-9, and the
-       tool fails any run that needed the transient fallback. The tc, tc_wide and line benches
-       are checked by ``bin/cabin guard`` after each run: no fallback in the log, no step inside
-       -40 C to 125 C steeper than 2.5 mV/K (line: 3 V/V inside 2.7 V to 3.6 V), a fresh
-       operating point at 27 C (line: 3.3 V) within 0.1 mV of the sweep, and the sweep back
-       within 0.1 mV at every point. A refused run sets no figure. The bounds are what any true
+     - The sign-off and the tool solve with reltol=1e-4, abstol=1e-15 and vntol=1e-9, starting
+       every operating point with gmin stepping (noopiter), and the tool fails any run that
+       needed the transient fallback. The tc, tc_wide and line benches
+       are checked by ``bin/cabin guard`` after each run: no step inside -40 C to 125 C steeper
+       than 2.5 mV/K (line: 3 V/V inside 2.7 V to 3.6 V), a fresh operating point at 27 C
+       (line: 3.3 V) within 0.1 mV of the sweep, and a second path over the range from another
+       fresh operating point within 0.1 mV at every point, so that a point from the transient
+       fallback stands only where the second path agrees. tc_wide sweeps from the hot end,
+       because its fresh start at -55 C took the fallback and a false path at slow_cold in one
+       clean clone. A refused run sets no figure. The bounds are what any true
        curve of the core can do, because a bound set by the specification (0.4 mV/K was tried)
        refused the true curves of the planted faults (up to 0.53 mV/K), and signoff counts a run
        without figures as an error, not as a caught fault. The GDS is written without
@@ -247,7 +251,7 @@ Findings after the sized block
        first point from the fallback at four corners (pending row
        ``cabin:benches:dc_paths``).
      - ``tests/guard.test`` on the recorded false and true paths and on our own cases;
-       ``bench-guard-*``, ``bench-tc-op``, ``bench-line-op`` and ``bench-tc-wide-down`` in
+       ``bench-guard-*``, ``bench-tc-op``, ``bench-line-op`` and the second-path tests in
        ``tests/benches.test``; ``ngspice-fallback``; ``layout-reproducible``; two clean-clone
        CI runs compared figure by figure.
    * - DR14
@@ -257,7 +261,8 @@ Findings after the sized block
        step.
      - high
      - The slope bound holds only inside -40 C to 125 C and 2.7 V to 3.6 V. Above 125 C the
-       tc_wide sweep is held by the sweep in the other direction alone. The startup bench
+       tc_wide sweep is held by its second path alone. The startup bench
        keeps no slope bound; its DC path is judged when that bench is rebuilt.
-     - ``guard-steep-outside`` (a true rise of 5 mV/K above 125 C passes), ``bench-*-down``,
+     - ``guard-steep-outside`` (a true rise of 5 mV/K above 125 C passes),
+       ``guard-second-path-split``,
        ``guard-retrace-past`` and ``guard-retrace-under``; tc_wide bench at every corner.

@@ -70,16 +70,18 @@ test bench-tc-op {the tc bench's operating point is taken at 27 C whatever the c
 } -result {vref_op_27c = 1.0000000000e+00}
 
 foreach {name up down result} {
-    tc vref_t.txt vref_t_down.txt {166 125.0 -40.0}
-    tc_wide vref_t_wide.txt vref_t_wide_down.txt {231 175.0 -55.0}
-    line vref_vdd.txt vref_vdd_down.txt {91 3.6 2.7}
+    tc vref_t.txt vref_t_down.txt {166 -40.0 125.0 125.0 -40.0}
+    line vref_vdd.txt vref_vdd_down.txt {91 2.7 3.6 3.6 2.7}
+    tc_wide vref_t_wide.txt vref_t_wide_cold.txt {231 175.0 -55.0 27.0 -55.0}
+    tc_wide vref_t_wide.txt vref_t_wide_hot.txt {231 175.0 -55.0 27.0 175.0}
 } {
-    test bench-$name-down "the $name bench also sweeps back over the same points" -body {
+    test bench-$name-[file rootname $down] "the $name bench's second path $down" -body {
         bench $name tests/cases/standin_bandgap.spice
         set folder [cabin::ngspice::folder bench_$name]
         set rows [cabin::guard::table [file join $folder $up]]
         set back [cabin::guard::table [file join $folder $down]]
-        list [llength $rows] [format %.1f [lindex $back 0 0]] [format %.1f [lindex $back end 0]]
+        list [llength $rows] [format %.1f [lindex $rows 0 0]] [format %.1f [lindex $rows end 0]] \
+            [format %.1f [lindex $back 0 0]] [format %.1f [lindex $back end 0]]
     } -result $result
 }
 

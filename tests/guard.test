@@ -27,7 +27,7 @@ proc reversed {path} {
 # The guard's verdict on a run of BENCH, as "passed" with its figures or the refusal. Without a
 # second sweep the table itself, retraced exactly, stands in for it.
 proc verdict {bench table op {log guard_log_gmin.txt} {again ""}} {
-    set again [expr {$again eq "" ? [reversed $table] : [case $again]}]
+    set again [expr {$again eq "" ? [list [reversed $table]] : [lmap name $again {case $name}]}]
     try {
         set figures [cabin::guard::check $bench $table [case $op] [case $log] $again]
     } trap {CABIN GUARD} {message} {
@@ -56,13 +56,13 @@ test guard-false-path-retrace {the true path, taken as the sweep back, lies 39.9
 
 test guard-true-path {the same sweep on the true curve passes, steepest slope 0.042 mV/K} -body {
     verdict tc [fixture tc-fast-cold-true-path.txt] guard_op_fast_cold.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0419 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 0.0419 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000 tc_fallbacks 0.0000}}
 
 # Steps inside the range
 
 test guard-smooth {a smooth bow passes} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000 tc_fallbacks 0.0000}}
 
 test guard-step-up-past {a rise of 2.51 mV in 1 K is refused} -body {
     verdict tc [case guard_step_up_past.txt] guard_op_27c.txt
@@ -70,7 +70,7 @@ test guard-step-up-past {a rise of 2.51 mV in 1 K is refused} -body {
 
 test guard-step-up-under {a rise of 2.49 mV in 1 K passes} -body {
     verdict tc [case guard_step_up_under.txt] guard_op_27c.txt
-} -result {passed {tc_slope_max_mv_per_k 2.4900 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 2.4900 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000 tc_fallbacks 0.0000}}
 
 test guard-step-down-past {a fall of 2.51 mV in 1 K is refused} -body {
     verdict tc [case guard_step_down_past.txt] guard_op_27c.txt
@@ -90,27 +90,27 @@ test guard-line-under {a step of 29.9 mV in 10 mV of supply passes} -body {
 
 test guard-line-smooth {a smooth line sweep passes} -body {
     verdict line [case guard_line_smooth.txt] guard_op_3v3.txt
-} -result {passed {line_slope_max_mv_per_v 0.1000 line_op_error_mv 0.0000 line_retrace_mv 0.0000}}
+} -result {passed {line_slope_max_mv_per_v 0.1000 line_op_error_mv 0.0000 line_retrace_mv 0.0000 line_fallbacks 0.0000}}
 
 # Outside the range the slope is free, and the second sweep holds the curve instead
 
 test guard-steep-outside {a true rise of 5 mV/K above 125 C passes where both sweeps agree} -body {
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down.txt
-} -result {passed {tc_wide_slope_max_mv_per_k 0.1000 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0000}}
+} -result {passed {tc_wide_slope_max_mv_per_k 0.1000 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0000 tc_wide_fallbacks 0.0000}}
 
 test guard-retrace-past {sweeps 0.11 mV apart at 126 C are refused} -body {
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down_past.txt
-} -match glob -result {refused {*sweeps up and down are 0.1100 mV apart at 126*}}
+} -match glob -result {refused {*second path lies 0.1100 mV off the sweep at 126*}}
 
 test guard-retrace-under {sweeps 0.09 mV apart at 126 C pass} -body {
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down_under.txt
-} -result {passed {tc_wide_slope_max_mv_per_k 0.1000 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0900}}
+} -result {passed {tc_wide_slope_max_mv_per_k 0.1000 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0900 tc_wide_fallbacks 0.0000}}
 
 test guard-retrace-short {a second sweep with a point missing fails} -body {
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down_short.txt
-} -match glob -result {refused {*guard_wide_down_short.txt: 6 points, *guard_wide_up.txt has 7}}
+} -match glob -result {refused {*guard_wide_down_short.txt: no point at 123*}}
 
-test guard-retrace-absent {a run without its second sweep fails} -body {
+test guard-retrace-absent {a run without its second path fails} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c.txt guard_log_gmin.txt guard_none.txt
 } -match glob -result {refused {*guard_none.txt: no table written}}
 
@@ -126,7 +126,7 @@ test guard-op-below-past {an operating point 0.11 mV below the sweep is refused}
 
 test guard-op-under {an operating point 0.09 mV away passes} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c_under.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0900 tc_retrace_mv 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0900 tc_retrace_mv 0.0000 tc_fallbacks 0.0000}}
 
 test guard-op-garbled {an operating point that is no number fails} -body {
     verdict tc [case guard_smooth.txt] guard_op_garbled.txt
@@ -151,9 +151,23 @@ test guard-op-off-grid {a sweep without a point at 27 C fails} -body {
 
 # The run's log
 
-test guard-fallback {a run whose operating point needed the transient fallback fails} -body {
+test guard-fallback-agrees {a point from the transient fallback stands where the second path agrees} -body {
     verdict tc [fixture tc-fast-cold-true-path.txt] guard_op_fast_cold.txt guard_log_fallback.txt
-} -match glob -result {refused {*transient fallback (1 times)}}
+} -result {passed {tc_slope_max_mv_per_k 0.0419 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000 tc_fallbacks 1.0000}}
+
+test guard-fallback-disagrees {a run with a fallback whose second path disagrees is refused} -body {
+    verdict tc_wide [case guard_wide_falling.txt] guard_op_27c.txt guard_log_fallback.txt \
+        {guard_wide_cold.txt guard_wide_hot_past.txt}
+} -match glob -result {refused {*second path lies 0.1100 mV off the sweep at 175*after 1 transient fallbacks in*}}
+
+test guard-second-path-split {a falling sweep against a second path of two sweeps from 27 C} -body {
+    verdict tc_wide [case guard_wide_falling.txt] guard_op_27c.txt guard_log_gmin.txt \
+        {guard_wide_cold.txt guard_wide_hot.txt}
+} -result {passed {tc_wide_slope_max_mv_per_k 0.0224 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0000 tc_wide_fallbacks 0.0000}}
+
+test guard-second-path-partial {a second path that leaves out part of the range fails} -body {
+    verdict tc_wide [case guard_wide_falling.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_hot.txt
+} -match glob -result {refused {*guard_wide_hot.txt: no point at -40*}}
 
 test guard-log-missing {a run without a log fails} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c.txt guard_log_none.txt
@@ -212,7 +226,7 @@ test guard-command {the command prints the figures of a run folder and exits 0} 
     file copy -force [case guard_op_fast_cold.txt] [file join $folder vref_op.txt]
     file copy -force [case guard_log_gmin.txt] [file join $folder run.log]
     exec tclsh bin/cabin guard -bench tc -dir $folder
-} -result "tc_slope_max_mv_per_k = 0.041906\ntc_op_error_mv = 0\ntc_retrace_mv = 0"
+} -result "tc_slope_max_mv_per_k = 0.041906\ntc_op_error_mv = 0\ntc_retrace_mv = 0\ntc_fallbacks = 0"
 
 test guard-command-refuses {the command exits 1 on a false path} -body {
     set folder [makeDirectory guard_run_false]

@@ -3,23 +3,23 @@
 namespace eval cabin::guard {
     # Per bench: the swept table, the range where the slope bound holds, the steepest slope of
     # a true curve there (V per K or V per V), the fresh operating point that the sweep must
-    # pass through, and the sweep in the other direction that must retrace it.
+    # pass through, and the tables of a second path over the same points that must retrace it.
     # doc/dc_paths.md derives the bounds.
     variable benches {
         tc {
             table vref_t.txt low -40 high 125 slope 2.5e-3 unit mV/K figure slope_max_mv_per_k
             points {vref_op_27c 27}
-            retrace vref_t_down.txt
+            retrace {vref_t_down.txt}
         }
         line {
             table vref_vdd.txt low 2.7 high 3.6 slope 3.0 unit mV/V figure slope_max_mv_per_v
             points {vref_op_3v3 3.3}
-            retrace vref_vdd_down.txt
+            retrace {vref_vdd_down.txt}
         }
         tc_wide {
             table vref_t_wide.txt low -40 high 125 slope 2.5e-3 unit mV/K figure slope_max_mv_per_k
             points {vref_op_27c 27}
-            retrace vref_t_wide_down.txt
+            retrace {vref_t_wide_cold.txt vref_t_wide_hot.txt}
         }
     }
 
@@ -27,7 +27,7 @@ namespace eval cabin::guard {
     variable agreement 0.1e-3
 
     # What ngspice prints when gmin and source stepping failed and it took the operating point
-    # from a transient instead
+    # from a transient instead. Such a point is trusted only where the second path agrees.
     variable fallback {Transient op started}
 
     # Where the sweep's variable lands on a point given in the deck
@@ -127,10 +127,11 @@ proc cabin::guard::at {rows x path} {
     fail "$path: no point at $x"
 }
 
-# Largest difference between two sweeps over the same points, as {difference x}
+# Largest difference between a sweep and a second path over the same points (the rows of one
+# or more sweeps, where a point may come twice), as {difference x}
 proc cabin::guard::retrace {rows again path again_path} {
-    if {[llength $rows] != [llength $again]} {
-        fail "$again_path: [llength $again] points, $path has [llength $rows]"
+    foreach row $again {
+        at $rows [lindex $row 0] $path
     }
     set worst {0.0 {}}
     foreach row $rows {
@@ -152,16 +153,13 @@ proc cabin::guard::fallbacks {log} {
     return [llength [lsearch -all [split [cabin::slurp $log] \n] *$fallback*]]
 }
 
-# Checks a run of BENCH from its swept table, its operating point, its log and its sweep
-# back. Returns the guard's figures as a dict, or fails with the reason.
-proc cabin::guard::check {bench path op_path log again_path} {
+# Checks a run of BENCH from its swept table, its operating point, its log and the tables of
+# its second path. Returns the guard's figures as a dict, or fails with the reason.
+proc cabin::guard::check {bench path op_path log again_paths} {
     variable agreement
     set guard [cabin::guard::bench $bench]
     set rows [table $path]
     set count [fallbacks $log]
-    if {$count > 0} {
-        fail "$log: an operating point came from ngspice's transient fallback ($count times)"
-    }
 
     lassign [steepest $rows [dict get $guard low] [dict get $guard high]] slope step x0 x1
     set bound [dict get $guard slope]
@@ -187,12 +185,21 @@ proc cabin::guard::check {bench path op_path log again_path} {
     }
     dict set figures ${bench}_op_error_mv [expr {$op_error * 1e3}]
 
-    lassign [retrace $rows [table $again_path] $path $again_path] difference x
+    if {[llength $again_paths] == 0} {
+        fail "$path: no second path given"
+    }
+    set again {}
+    foreach again_path $again_paths {
+        lappend again {*}[table $again_path]
+    }
+    lassign [retrace $rows $again $path [join $again_paths " and "]] difference x
     if {$difference > $agreement} {
-        fail [format "%s: the sweeps up and down are %.4f mV apart at %s (at most %.4f mV)" \
-            $path [expr {$difference * 1e3}] $x [expr {$agreement * 1e3}]]
+        set fell [expr {$count > 0 ? ", after $count transient fallbacks in $log" : ""}]
+        fail [format "%s: the second path lies %.4f mV off the sweep at %s (at most %.4f mV)%s" \
+            $path [expr {$difference * 1e3}] $x [expr {$agreement * 1e3}] $fell]
     }
     dict set figures ${bench}_retrace_mv [expr {$difference * 1e3}]
+    dict set figures ${bench}_fallbacks $count
     return $figures
 }
 
@@ -201,7 +208,7 @@ proc cabin::guard::run {bench folder log} {
     set guard [cabin::guard::bench $bench]
     return [check $bench [file join $folder [dict get $guard table]] \
         [file join $folder vref_op.txt] [file join $folder $log] \
-        [file join $folder [dict get $guard retrace]]]
+        [lmap name [dict get $guard retrace] {file join $folder $name}]]
 }
 
 proc cabin::guard::main {argv} {

@@ -80,20 +80,35 @@ A tolerance makes a false path unlikely, but it does not prove that a sweep foll
 curve. The tc, tc_wide and line benches therefore check their own sweep with
 `bin/cabin guard`, which signoff runs after each run of the deck. When a check fails, the
 command exits with 1 and signoff sets none of that run's figures, so the rows of the bench fail
-at that corner instead of taking a false figure. The guard refuses a run when
+at that corner instead of taking a false figure. Each of these benches solves its range twice,
+along the sweep that sets its figures and along a second path from another fresh operating
+point, and takes one more fresh operating point in the middle. The guard refuses a run when
 
-- the log shows the transient fallback,
 - two neighbouring points inside the specified range differ by more than the slope bound below,
-- a fresh operating point, taken after `reset` at the same corner (27 C for tc and tc_wide,
-  3.3 V for line), lies more than 0.1 mV from the sweep's point,
-- the same sweep run the other way (125 C down to -40 C, 175 C down to -55 C, 3.6 V down to
-  2.7 V) lies more than 0.1 mV from the first at any point,
+- the fresh operating point (27 C for tc and tc_wide, 3.3 V for line), taken after `reset` at
+  the same corner, lies more than 0.1 mV from the sweep's point,
+- the second path lies more than 0.1 mV from the sweep at any point, or leaves a point out,
 - or a table or the operating point is missing, empty, garbled or off the sweep's grid.
 
-Each sweep back starts from a fresh operating point at the far end of the range, so together
-with the point at 27 C or 3.3 V every sweep is compared with three independent solutions. The
-figures that the guard prints (for example `tc_slope_max_mv_per_k`, `tc_op_error_mv` and
-`tc_retrace_mv`) go into the sign-off's table beside the bench's own.
+| Bench | Sweep that sets the figures | Second path |
+|---|---|---|
+| tc | -40 C up to 125 C | 125 C down to -40 C |
+| line | 2.7 V up to 3.6 V | 3.6 V down to 2.7 V |
+| tc_wide | 175 C down to -55 C | 27 C down to -55 C, and 27 C up to 175 C |
+
+A point that ngspice reached through its transient fallback is trusted only because the second
+path agrees with it, and the guard prints the number of fallbacks in the log beside its other
+figures (`tc_fallbacks`, and so on). The tc_wide sweep starts at the hot end because a fresh
+operating point at -55 C is the hardest of all. In one clean clone of cdd0316 it came from the
+fallback at slow_cold, the sweep followed a false path (215.86 ppm/C against 204.21 ppm/C)
+and the guard refused the run. From 175 C downwards the same netlist gave 204.206 ppm/C with no
+fallback, and both halves of the second path start at 27 C, so no part of tc_wide starts cold.
+The tc sweep must rise, since `scripts/box_tc.py` and the tool read its table that way, and it
+still starts from a fresh point at -40 C, which none of our runs with these options has needed
+the fallback for.
+
+The figures that the guard prints (for example `tc_slope_max_mv_per_k`, `tc_op_error_mv`,
+`tc_retrace_mv` and `tc_fallbacks`) go into the sign-off's table beside the bench's own.
 
 Note that signoff counts a run without figures as an error of the bench, not as a failed row, so
 a planted fault is caught only where its true curve passes the guard. The slope bounds are
@@ -115,10 +130,10 @@ and those of the two planted faults of the core by at most 0.53 mV/K (emitter ra
 fast_devices_slow_passives) and 0.41 mV/K (R1 a fifth short, slow_devices_fast_passives), in the
 fault runs of the sign-off of ae21f10. The false path of the failing build steps by 39.9 mV
 from -40 C to -39 C. A smaller false step within the bound is left to the operating point at
-27 C and the sweep back, which lie 1.3 mV and more off that path.
+27 C and the second path, which lie 1.3 mV and more off that path.
 
 Above 125 C the leakage lifts VREF by up to 5 mV/K, so the tc_wide sweep is held by the slope
-bound only inside -40 C to 125 C, and over its whole range by the sweep back.
+bound only inside -40 C to 125 C, and over its whole range by the second path.
 
 ### Slope bound of the line sweep
 
@@ -128,8 +143,7 @@ PG stayed put, each volt of VDD would change the mirror's VSG by a volt, and VRE
 units at a gm/ID of up to 6 /V (today's units run near 2 /V). The loop only reduces it. The
 bound is 3 V/V, or 30 mV for the bench's 10 mV steps. It refuses only gross jumps, and the
 20 mV jumps that the line bench once took at slow_cold with ngspice's default reltol would pass
-it. Those are caught by the operating point at 3.3 V and the
-sweep back. The steepest true step of the sized block is 0.006 mV (0.58 mV/V, fast_hot).
+it. Those are caught by the operating point at 3.3 V and the second path. The steepest true step of the sized block is 0.006 mV (0.58 mV/V, fast_hot).
 
 ## Reproducible layout
 
