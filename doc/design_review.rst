@@ -239,7 +239,7 @@ Findings after the sized block
        are checked by ``bin/cabin guard`` after each run: no step inside -40 C to 125 C steeper
        than 2.5 mV/K (line: 3 V/V inside 2.7 V to 3.6 V), a fresh operating point at 27 C
        (line: 3.3 V) within 0.1 mV of the sweep, and a second path over the range from another
-       fresh operating point within 0.1 mV at every point, so that a point from the transient
+       fresh operating point within 0.5 mV at every point, so that a point from the transient
        fallback stands only where the second path agrees. tc_wide sweeps from the hot end,
        because its fresh start at -55 C took the fallback and a false path at slow_cold in one
        clean clone. A refused run sets no figure. The bounds are what any true

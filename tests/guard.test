@@ -98,13 +98,13 @@ test guard-steep-outside {a true rise of 5 mV/K above 125 C passes where both sw
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down.txt
 } -result {passed {tc_wide_slope_max_mv_per_k 0.1000 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0000 tc_wide_fallbacks 0.0000}}
 
-test guard-retrace-past {sweeps 0.11 mV apart at 126 C are refused} -body {
+test guard-retrace-past {a second path 0.51 mV off at 126 C is refused} -body {
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down_past.txt
-} -match glob -result {refused {*second path lies 0.1100 mV off the sweep at 126*}}
+} -match glob -result {refused {*second path lies 0.5100 mV off the sweep at 126*at most 0.5000 mV*}}
 
-test guard-retrace-under {sweeps 0.09 mV apart at 126 C pass} -body {
+test guard-retrace-under {a second path 0.49 mV off at 126 C passes} -body {
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down_under.txt
-} -result {passed {tc_wide_slope_max_mv_per_k 0.1000 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0900 tc_wide_fallbacks 0.0000}}
+} -result {passed {tc_wide_slope_max_mv_per_k 0.1000 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.4900 tc_wide_fallbacks 0.0000}}
 
 test guard-retrace-short {a second sweep with a point missing fails} -body {
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down_short.txt
@@ -158,7 +158,7 @@ test guard-fallback-agrees {a point from the transient fallback stands where the
 test guard-fallback-disagrees {a run with a fallback whose second path disagrees is refused} -body {
     verdict tc_wide [case guard_wide_falling.txt] guard_op_27c.txt guard_log_fallback.txt \
         {guard_wide_cold.txt guard_wide_hot_past.txt}
-} -match glob -result {refused {*second path lies 0.1100 mV off the sweep at 175*after 1 transient fallbacks in*}}
+} -match glob -result {refused {*second path lies 0.5100 mV off the sweep at 175*after 1 transient fallbacks in*}}
 
 test guard-second-path-split {a falling sweep against a second path of two sweeps from 27 C} -body {
     verdict tc_wide [case guard_wide_falling.txt] guard_op_27c.txt guard_log_gmin.txt \

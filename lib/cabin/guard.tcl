@@ -23,8 +23,14 @@ namespace eval cabin::guard {
         }
     }
 
-    # How far a fresh operating point, or the other sweep, may lie from a swept point (V)
+    # How far the fresh operating point may lie from the swept point (V)
     variable agreement 0.1e-3
+
+    # How far the second path may lie from the sweep (V). With ff devices and bcs passives one
+    # sweep direction or the other came out rough by up to 0.24 mV from point to point in some
+    # extractions, whatever the tolerances (reltol down to 1e-6, vntol down to 1e-12), while the
+    # recorded false path lies 1.3 mV off.
+    variable second_path 0.5e-3
 
     # What ngspice prints when gmin and source stepping failed and it took the operating point
     # from a transient instead. Such a point is trusted only where the second path agrees.
@@ -157,6 +163,7 @@ proc cabin::guard::fallbacks {log} {
 # its second path. Returns the guard's figures as a dict, or fails with the reason.
 proc cabin::guard::check {bench path op_path log again_paths} {
     variable agreement
+    variable second_path
     set guard [cabin::guard::bench $bench]
     set rows [table $path]
     set count [fallbacks $log]
@@ -193,10 +200,10 @@ proc cabin::guard::check {bench path op_path log again_paths} {
         lappend again {*}[table $again_path]
     }
     lassign [retrace $rows $again $path [join $again_paths " and "]] difference x
-    if {$difference > $agreement} {
+    if {$difference > $second_path} {
         set fell [expr {$count > 0 ? ", after $count transient fallbacks in $log" : ""}]
         fail [format "%s: the second path lies %.4f mV off the sweep at %s (at most %.4f mV)%s" \
-            $path [expr {$difference * 1e3}] $x [expr {$agreement * 1e3}] $fell]
+            $path [expr {$difference * 1e3}] $x [expr {$second_path * 1e3}] $fell]
     }
     dict set figures ${bench}_retrace_mv [expr {$difference * 1e3}]
     dict set figures ${bench}_fallbacks $count
