@@ -116,8 +116,13 @@ and fast_hot_low (0.19 mV off at -20 C), which the first form of the guard refus
 line sweep at fast_hot and fast_hot_low, whose line_regulation then read 0.386 mV/V against
 0.338 mV/V in the other clone. Runs of those decks on the same netlist with reltol 1e-5 and
 1e-6, with vntol 1e-12 and without `noopiter` kept the roughness (0.16 mV to 0.24 mV). The
-recorded false path lies 1.3 mV and more off the true curve, so 0.5 mV still refuses it. The
-roughness stays on the pending list (`cabin:benches:dc_paths`).
+recorded false path lies 1.3 mV and more off the true curve, so 0.5 mV still refuses it. A run
+that wrote the inner nodes (line bench at fast_hot on the netlist of that clone) puts the
+roughness in the amplifier: D1, O1 and PG were rough by 0.09 mV, 0.13 mV and 0.27 mV, while
+A - B stayed smooth to 0.03 uV. The tail of the hand-picked amplifier is a unit of the PG mirror,
+so PG, the tail current, O1 and N2 close a loop of their own beside the main one, and the
+folded-cascode amplifier that is to replace it should be checked for the same roughness. It
+stays on the pending list (`cabin:benches:dc_paths`).
 
 The figures that the guard prints (for example `tc_slope_max_mv_per_k`, `tc_op_error_mv`,
 `tc_retrace_mv` and `tc_fallbacks`) go into the sign-off's table beside the bench's own.
