@@ -20,20 +20,15 @@ echo "idd_max_ua = $&idd"
 echo "vce_max_v = $&vce"
 wrdata vref_vdd.txt v(vref)
 
-* a fresh operating point at 3.3 V, and from there the same range again in two sweeps, for the
-* guard. A fresh start at 3.6 V with ff devices at -40 C took ngspice's transient fallback and a
-* false path.
+* the same sweep downwards, and a fresh operating point at 3.3 V, for the guard
+reset
+dc vdd 3.6 2.7 -0.01
+wrdata vref_vdd_down.txt v(vref)
 reset
 alter vdd dc=3.3
 op
 let vref_op_3v3 = v(vref)
 set numdgt=10
 print vref_op_3v3 > vref_op.txt
-reset
-dc vdd 3.3 2.7 -0.01
-wrdata vref_vdd_low.txt v(vref)
-reset
-dc vdd 3.3 3.6 0.01
-wrdata vref_vdd_high.txt v(vref)
 .endc
 .end

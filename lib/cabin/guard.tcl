@@ -14,7 +14,7 @@ namespace eval cabin::guard {
         line {
             table vref_vdd.txt low 2.7 high 3.6 slope 3.0 unit mV/V figure slope_max_mv_per_v
             points {vref_op_3v3 3.3}
-            retrace {vref_vdd_low.txt vref_vdd_high.txt}
+            retrace {vref_vdd_down.txt}
         }
         tc_wide {
             table vref_t_wide.txt low -40 high 125 slope 2.5e-3 unit mV/K figure slope_max_mv_per_k

@@ -12,7 +12,7 @@ namespace eval cabin::loop {
     variable gain_hz 1
 
     # How far the broken loop's operating point may move VREF. With reltol=1e-4 each run
-    # settled VREF only to about 0.1 mV, and on the extracted block at fast_hot_low the broken
+    # settles VREF only to about 0.1 mV, and on the extracted block at fast_hot_low the broken
     # and the closed loop came 0.14 mV apart; a break that moves the point moves it by far more.
     variable vref_tolerance 5e-4
 }
