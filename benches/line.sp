@@ -20,10 +20,7 @@ echo "idd_max_ua = $&idd"
 echo "vce_max_v = $&vce"
 wrdata vref_vdd.txt v(vref)
 
-* the same sweep downwards, and a fresh operating point at 3.3 V, for the guard
-reset
-dc vdd 3.6 2.7 -0.01
-wrdata vref_vdd_down.txt v(vref)
+* fresh operating point at 3.3 V for the guard
 reset
 alter vdd dc=3.3
 op

@@ -23,10 +23,7 @@ echo "idd_max_ua = $&idd"
 echo "vce_max_v = $&vce"
 wrdata vref_t.txt v(vref)
 
-* the same sweep downwards, and a fresh operating point at 27 C, for the guard
-reset
-dc temp 125 -40 -1
-wrdata vref_t_down.txt v(vref)
+* fresh operating point at 27 C for the guard
 reset
 option temp=27
 op

@@ -235,14 +235,14 @@ Findings after the sized block
      - high
      - The sign-off and the tool solve with reltol=1e-4, abstol=1e-15 and vntol=1e-9, starting
        every operating point with gmin stepping (noopiter), and the tool fails any run that
-       needed the transient fallback. The tc, tc_wide and line benches
-       are checked by ``bin/cabin guard`` after each run: no step inside -40 C to 125 C steeper
-       than 2.5 mV/K (line: 3 V/V inside 2.7 V to 3.6 V), a fresh operating point at 27 C
-       (line: 3.3 V) within 0.1 mV of the sweep, and a second path over the range from another
-       fresh operating point within 0.5 mV at every point, so that a point from the transient
-       fallback stands only where the second path agrees. tc_wide sweeps from the hot end,
-       because its fresh start at -55 C took the fallback and a false path at slow_cold in one
-       clean clone. A refused run sets no figure. The bounds are what any true
+       needed the transient fallback. The tc, tc_wide and line benches are checked by
+       ``bin/cabin guard`` after each run: no step inside -40 C to 125 C steeper than 2.5 mV/K
+       (line: 3 V/V inside 2.7 V to 3.6 V) and a fresh operating point at 27 C (line: 3.3 V)
+       within 0.1 mV of the sweep. tc and line refuse any run that needed the transient
+       fallback. tc_wide sweeps from the hot end, because its fresh start at -55 C took the
+       fallback and a false path at slow_cold in one clean clone, and is held by a second path
+       from 27 C within 0.5 mV at every point, so that a point from the fallback stands only
+       where that path agrees. A refused run sets no figure. The bounds are what any true
        curve of the core can do, because a bound set by the specification (0.4 mV/K was tried)
        refused the true curves of the planted faults (up to 0.53 mV/K), and signoff counts a run
        without figures as an error, not as a caught fault. The GDS is written without
@@ -252,8 +252,8 @@ Findings after the sized block
        ``cabin:benches:dc_paths``).
      - ``tests/guard.test`` on the recorded false and true paths and on our own cases;
        ``bench-guard-*``, ``bench-tc-op``, ``bench-line-op`` and the second-path tests in
-       ``tests/benches.test``; ``ngspice-fallback``; ``layout-reproducible``; two clean-clone
-       CI runs compared figure by figure.
+       ``tests/benches.test``; ``ngspice-fallback``; ``layout-reproducible``; clean-clone CI
+       runs compared figure by figure (``doc/dc_paths.md``).
    * - DR14
      - A slope bound of a few tenths of a millivolt per kelvin in every DC-swept bench refuses
        true results: tc_wide rises by 1.4 mV/K to 5.1 mV/K between 165 C and 175 C from the

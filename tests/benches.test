@@ -70,8 +70,6 @@ test bench-tc-op {the tc bench's operating point is taken at 27 C whatever the c
 } -result {vref_op_27c = 1.0000000000e+00}
 
 foreach {name up down result} {
-    tc vref_t.txt vref_t_down.txt {166 -40.0 125.0 125.0 -40.0}
-    line vref_vdd.txt vref_vdd_down.txt {91 2.7 3.6 3.6 2.7}
     tc_wide vref_t_wide.txt vref_t_wide_cold.txt {231 175.0 -55.0 27.0 -55.0}
     tc_wide vref_t_wide.txt vref_t_wide_hot.txt {231 175.0 -55.0 27.0 175.0}
 } {

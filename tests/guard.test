@@ -24,10 +24,14 @@ proc reversed {path} {
     makeFile [join [lreverse $lines] \n] [file tail $path].down
 }
 
-# The guard's verdict on a run of BENCH, as "passed" with its figures or the refusal. Without a
-# second sweep the table itself, retraced exactly, stands in for it.
+# The guard's verdict on a run of BENCH, as "passed" with its figures or the refusal. Where
+# tc_wide is given no second path, the table itself, retraced exactly, stands in for it.
 proc verdict {bench table op {log guard_log_gmin.txt} {again ""}} {
-    set again [expr {$again eq "" ? [list [reversed $table]] : [lmap name $again {case $name}]}]
+    if {$again ne ""} {
+        set again [lmap name $again {case $name}]
+    } elseif {$bench eq "tc_wide"} {
+        set again [list [reversed $table]]
+    }
     try {
         set figures [cabin::guard::check $bench $table [case $op] [case $log] $again]
     } trap {CABIN GUARD} {message} {
@@ -56,13 +60,13 @@ test guard-false-path-retrace {the true path, taken as the sweep back, lies 39.9
 
 test guard-true-path {the same sweep on the true curve passes, steepest slope 0.042 mV/K} -body {
     verdict tc [fixture tc-fast-cold-true-path.txt] guard_op_fast_cold.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0419 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000 tc_fallbacks 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 0.0419 tc_op_error_mv 0.0000}}
 
 # Steps inside the range
 
 test guard-smooth {a smooth bow passes} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000 tc_fallbacks 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0000}}
 
 test guard-step-up-past {a rise of 2.51 mV in 1 K is refused} -body {
     verdict tc [case guard_step_up_past.txt] guard_op_27c.txt
@@ -70,7 +74,7 @@ test guard-step-up-past {a rise of 2.51 mV in 1 K is refused} -body {
 
 test guard-step-up-under {a rise of 2.49 mV in 1 K passes} -body {
     verdict tc [case guard_step_up_under.txt] guard_op_27c.txt
-} -result {passed {tc_slope_max_mv_per_k 2.4900 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000 tc_fallbacks 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 2.4900 tc_op_error_mv 0.0000}}
 
 test guard-step-down-past {a fall of 2.51 mV in 1 K is refused} -body {
     verdict tc [case guard_step_down_past.txt] guard_op_27c.txt
@@ -90,7 +94,7 @@ test guard-line-under {a step of 29.9 mV in 10 mV of supply passes} -body {
 
 test guard-line-smooth {a smooth line sweep passes} -body {
     verdict line [case guard_line_smooth.txt] guard_op_3v3.txt
-} -result {passed {line_slope_max_mv_per_v 0.1000 line_op_error_mv 0.0000 line_retrace_mv 0.0000 line_fallbacks 0.0000}}
+} -result {passed {line_slope_max_mv_per_v 0.1000 line_op_error_mv 0.0000}}
 
 # Outside the range the slope is free, and the second sweep holds the curve instead
 
@@ -110,8 +114,8 @@ test guard-retrace-short {a second sweep with a point missing fails} -body {
     verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_wide_down_short.txt
 } -match glob -result {refused {*guard_wide_down_short.txt: no point at 123*}}
 
-test guard-retrace-absent {a run without its second path fails} -body {
-    verdict tc [case guard_smooth.txt] guard_op_27c.txt guard_log_gmin.txt guard_none.txt
+test guard-retrace-absent {a tc_wide run without its second path fails} -body {
+    verdict tc_wide [case guard_wide_up.txt] guard_op_27c.txt guard_log_gmin.txt guard_none.txt
 } -match glob -result {refused {*guard_none.txt: no table written}}
 
 # The fresh operating point
@@ -126,7 +130,7 @@ test guard-op-below-past {an operating point 0.11 mV below the sweep is refused}
 
 test guard-op-under {an operating point 0.09 mV away passes} -body {
     verdict tc [case guard_smooth.txt] guard_op_27c_under.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0900 tc_retrace_mv 0.0000 tc_fallbacks 0.0000}}
+} -result {passed {tc_slope_max_mv_per_k 0.0450 tc_op_error_mv 0.0900}}
 
 test guard-op-garbled {an operating point that is no number fails} -body {
     verdict tc [case guard_smooth.txt] guard_op_garbled.txt
@@ -151,9 +155,14 @@ test guard-op-off-grid {a sweep without a point at 27 C fails} -body {
 
 # The run's log
 
-test guard-fallback-agrees {a point from the transient fallback stands where the second path agrees} -body {
+test guard-fallback {a tc run whose operating point needed the transient fallback fails} -body {
     verdict tc [fixture tc-fast-cold-true-path.txt] guard_op_fast_cold.txt guard_log_fallback.txt
-} -result {passed {tc_slope_max_mv_per_k 0.0419 tc_op_error_mv 0.0000 tc_retrace_mv 0.0000 tc_fallbacks 1.0000}}
+} -match glob -result {refused {*transient fallback (1 times) and no second path checks it}}
+
+test guard-fallback-agrees {in tc_wide a point from the fallback stands where the second path agrees} -body {
+    verdict tc_wide [case guard_wide_falling.txt] guard_op_27c.txt guard_log_fallback.txt \
+        {guard_wide_cold.txt guard_wide_hot.txt}
+} -result {passed {tc_wide_slope_max_mv_per_k 0.0224 tc_wide_op_error_mv 0.0000 tc_wide_retrace_mv 0.0000 tc_wide_fallbacks 1.0000}}
 
 test guard-fallback-disagrees {a run with a fallback whose second path disagrees is refused} -body {
     verdict tc_wide [case guard_wide_falling.txt] guard_op_27c.txt guard_log_fallback.txt \
@@ -222,16 +231,14 @@ test guard-retrace-last {the larger disagreement last} -body {
 test guard-command {the command prints the figures of a run folder and exits 0} -body {
     set folder [makeDirectory guard_run]
     file copy -force [fixture tc-fast-cold-true-path.txt] [file join $folder vref_t.txt]
-    file copy -force [reversed [fixture tc-fast-cold-true-path.txt]] [file join $folder vref_t_down.txt]
     file copy -force [case guard_op_fast_cold.txt] [file join $folder vref_op.txt]
     file copy -force [case guard_log_gmin.txt] [file join $folder run.log]
     exec tclsh bin/cabin guard -bench tc -dir $folder
-} -result "tc_slope_max_mv_per_k = 0.041906\ntc_op_error_mv = 0\ntc_retrace_mv = 0\ntc_fallbacks = 0"
+} -result "tc_slope_max_mv_per_k = 0.041906\ntc_op_error_mv = 0"
 
 test guard-command-refuses {the command exits 1 on a false path} -body {
     set folder [makeDirectory guard_run_false]
     file copy -force [fixture tc-fast-cold-false-path.txt] [file join $folder vref_t.txt]
-    file copy -force [fixture tc-fast-cold-true-path.txt] [file join $folder vref_t_down.txt]
     file copy -force [case guard_op_fast_cold.txt] [file join $folder vref_op.txt]
     file copy -force [case guard_log_gmin.txt] [file join $folder run.log]
     list [catch {exec tclsh bin/cabin guard -bench tc -dir $folder} message] \

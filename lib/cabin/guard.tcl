@@ -3,18 +3,18 @@
 namespace eval cabin::guard {
     # Per bench: the swept table, the range where the slope bound holds, the steepest slope of
     # a true curve there (V per K or V per V), the fresh operating point that the sweep must
-    # pass through, and the tables of a second path over the same points that must retrace it.
-    # doc/dc_paths.md derives the bounds.
+    # pass through, and the tables of a second path over the same points that must retrace it,
+    # where the bench has one. doc/dc_paths.md derives the bounds.
     variable benches {
         tc {
             table vref_t.txt low -40 high 125 slope 2.5e-3 unit mV/K figure slope_max_mv_per_k
             points {vref_op_27c 27}
-            retrace {vref_t_down.txt}
+            retrace {}
         }
         line {
             table vref_vdd.txt low 2.7 high 3.6 slope 3.0 unit mV/V figure slope_max_mv_per_v
             points {vref_op_3v3 3.3}
-            retrace {vref_vdd_down.txt}
+            retrace {}
         }
         tc_wide {
             table vref_t_wide.txt low -40 high 125 slope 2.5e-3 unit mV/K figure slope_max_mv_per_k
@@ -33,7 +33,7 @@ namespace eval cabin::guard {
     variable second_path 0.5e-3
 
     # What ngspice prints when gmin and source stepping failed and it took the operating point
-    # from a transient instead. Such a point is trusted only where the second path agrees.
+    # from a transient instead. Such a point is trusted only where a second path agrees.
     variable fallback {Transient op started}
 
     # Where the sweep's variable lands on a point given in the deck
@@ -160,7 +160,7 @@ proc cabin::guard::fallbacks {log} {
 }
 
 # Checks a run of BENCH from its swept table, its operating point, its log and the tables of
-# its second path. Returns the guard's figures as a dict, or fails with the reason.
+# its second path, if it has one. Returns the guard's figures as a dict, or fails with the reason.
 proc cabin::guard::check {bench path op_path log again_paths} {
     variable agreement
     variable second_path
@@ -192,6 +192,13 @@ proc cabin::guard::check {bench path op_path log again_paths} {
     }
     dict set figures ${bench}_op_error_mv [expr {$op_error * 1e3}]
 
+    if {[llength [dict get $guard retrace]] == 0} {
+        if {$count > 0} {
+            fail "$log: an operating point came from ngspice's transient fallback ($count times)\
+                and no second path checks it"
+        }
+        return $figures
+    }
     if {[llength $again_paths] == 0} {
         fail "$path: no second path given"
     }

@@ -80,52 +80,58 @@ A tolerance makes a false path unlikely, but it does not prove that a sweep foll
 curve. The tc, tc_wide and line benches therefore check their own sweep with
 `bin/cabin guard`, which signoff runs after each run of the deck. When a check fails, the
 command exits with 1 and signoff sets none of that run's figures, so the rows of the bench fail
-at that corner instead of taking a false figure. Each of these benches solves its range twice,
-along the sweep that sets its figures and along a second path from another fresh operating
-point, and takes one more fresh operating point in the middle. The guard refuses a run when
+at that corner instead of taking a false figure. The guard refuses a run when
 
 - two neighbouring points inside the specified range differ by more than the slope bound below,
-- the fresh operating point (27 C for tc and tc_wide, 3.3 V for line), taken after `reset` at
-  the same corner, lies more than 0.1 mV from the sweep's point,
-- the second path lies more than 0.5 mV from the sweep at any point, or leaves a point out,
+- a fresh operating point, taken after `reset` at the same corner (27 C for tc and tc_wide,
+  3.3 V for line), lies more than 0.1 mV from the sweep's point,
+- (tc and line) the log shows the transient fallback,
+- (tc_wide) a second path over the whole range, 27 C down to -55 C and 27 C up to 175 C, lies
+  more than 0.5 mV from the sweep at any point or leaves a point out,
 - or a table or the operating point is missing, empty, garbled or off the sweep's grid.
 
-| Bench | Sweep that sets the figures | Second path |
-|---|---|---|
-| tc | -40 C up to 125 C | 125 C down to -40 C |
-| line | 2.7 V up to 3.6 V | 3.6 V down to 2.7 V |
-| tc_wide | 175 C down to -55 C | 27 C down to -55 C, and 27 C up to 175 C |
+The tc_wide sweep that sets the figures runs from 175 C down to -55 C, because a fresh operating
+point at -55 C is the hardest of all. In one clean clone of cdd0316 it came from the fallback at
+slow_cold, the sweep followed a false path (215.86 ppm/C against 204.21 ppm/C) and the guard
+refused the run. From 175 C downwards the same netlist gave 204.206 ppm/C with no fallback, and
+both halves of the second path start at 27 C. A point of tc_wide that came from the fallback is
+trusted only where the second path agrees, and the guard prints the count (`tc_wide_fallbacks`).
 
-A point that ngspice reached through its transient fallback is trusted only because the second
-path agrees with it, and the guard prints the number of fallbacks in the log beside its other
-figures (`tc_fallbacks`, and so on). The tc_wide sweep starts at the hot end because a fresh
-operating point at -55 C is the hardest of all. In one clean clone of cdd0316 it came from the
-fallback at slow_cold, the sweep followed a false path (215.86 ppm/C against 204.21 ppm/C)
-and the guard refused the run. From 175 C downwards the same netlist gave 204.206 ppm/C with no
-fallback, and both halves of the second path start at 27 C, so no part of tc_wide starts cold.
-The tc sweep must rise, since `scripts/box_tc.py` and the tool read its table that way, and it
-still starts from a fresh point at -40 C, which none of our runs with these options has needed
-the fallback for.
+For a while tc and line had second paths too (the sweep back, and for line two sweeps from
+3.3 V). In clean clones of 788ef25, ddda948 and 1e3e8b7 those second paths left the true curve
+more often than the sweeps they checked: the sweep back from 125 C at fast_hot_low came out
+rough (0.19 mV) or, after a fallback, 21.9 mV off, and the line sweep from 3.6 V at fast_cold
+and from 3.3 V at slow_cold lay 30 mV and 307 mV off, while the sweep that sets the figures was
+on the true curve and its operating point agreed. A second path that fails more often than the
+sweep cannot tell which of the two is false, so tc and line keep the checks that the
+specification of the guard asks for, and refuse any run that needed the fallback. The one true
+detection among those runs, a tc sweep at tt that left the true curve at 56 C (a step of
+32.9 mV, 201.1 ppm/C), was refused by the slope bound.
 
-The second path is held to 0.5 mV, not 0.1 mV, because of a roughness that we have not traced.
-With ff devices and bcs passives, in some extractions one direction of a sweep comes out rough:
-VREF drifts by about 8 uV a step and then jumps back by 0.07 mV to 0.15 mV, up to 0.24 mV from
-one point to the next, while the other direction and the fresh operating point lie on a smooth
-curve. In one clean clone of 788ef25 this happened to the tc sweep back from 125 C at fast_cold
-and fast_hot_low (0.19 mV off at -20 C), which the first form of the guard refused, and to the
-line sweep at fast_hot and fast_hot_low, whose line_regulation then read 0.386 mV/V against
-0.338 mV/V in the other clone. Runs of those decks on the same netlist with reltol 1e-5 and
-1e-6, with vntol 1e-12 and without `noopiter` kept the roughness (0.16 mV to 0.24 mV). The
-recorded false path lies 1.3 mV and more off the true curve, so 0.5 mV still refuses it. A run
-that wrote the inner nodes (line bench at fast_hot on the netlist of that clone) puts the
-roughness in the amplifier: D1, O1 and PG were rough by 0.09 mV, 0.13 mV and 0.27 mV, while
-A - B stayed smooth to 0.03 uV. The tail of the hand-picked amplifier is a unit of the PG mirror,
-so PG, the tail current, O1 and N2 close a loop of their own beside the main one, and the
-folded-cascode amplifier that is to replace it should be checked for the same roughness. It
-stays on the pending list (`cabin:benches:dc_paths`).
+The second path of tc_wide is held to 0.5 mV, not 0.1 mV, because of a roughness that we have
+not traced. With ff devices and bcs passives, in some extractions one direction of a sweep
+comes out rough: VREF drifts by about 8 uV a step and then jumps back by 0.07 mV to 0.15 mV, up
+to 0.24 mV from one point to the next, while the other direction and the fresh operating point
+lie on a smooth curve. In one clean clone of 788ef25 this happened to the tc sweep back from
+125 C at fast_cold and fast_hot_low (0.19 mV off at -20 C) and to the line sweep at fast_hot and
+fast_hot_low, whose line_regulation then read 0.386 mV/V against 0.338 mV/V in the other clone.
+Runs of those decks on the same netlist with reltol 1e-5 and 1e-6, with vntol 1e-12 and without
+`noopiter` kept the roughness (0.16 mV to 0.24 mV). A run that wrote the inner nodes (line bench
+at fast_hot on the netlist of that clone) puts it in the amplifier: D1, O1 and PG were rough by
+0.09 mV, 0.13 mV and 0.27 mV, while A - B stayed smooth to 0.03 uV. The tail of the hand-picked
+amplifier is a unit of the PG mirror, so PG, the tail current, O1 and N2 close a loop of their
+own beside the main one, and the folded-cascode amplifier that is to replace it should be
+checked for the same roughness. The recorded false path lies 1.3 mV and more off the true
+curve, so 0.5 mV still refuses it. The roughness stays on the pending list
+(`cabin:benches:dc_paths`).
 
-The figures that the guard prints (for example `tc_slope_max_mv_per_k`, `tc_op_error_mv`,
-`tc_retrace_mv` and `tc_fallbacks`) go into the sign-off's table beside the bench's own.
+reltol=1e-6 was tried in every bench and in the tool (1e3e8b7) and left out again. On the
+netlist where the tc sweep at tt had left the true curve it stayed on it, but in a clean clone
+the startup bench's sweep from 0 V then needed gmin stepping at point after point and ran for
+more than 15 minutes at one corner, and the second paths above still left the true curve.
+
+The figures that the guard prints (for example `tc_slope_max_mv_per_k` and `tc_op_error_mv`)
+go into the sign-off's table beside the bench's own.
 
 Note that signoff counts a run without figures as an error of the bench, not as a failed row, so
 a planted fault is caught only where its true curve passes the guard. The slope bounds are
@@ -147,7 +153,7 @@ and those of the two planted faults of the core by at most 0.53 mV/K (emitter ra
 fast_devices_slow_passives) and 0.41 mV/K (R1 a fifth short, slow_devices_fast_passives), in the
 fault runs of the sign-off of ae21f10. The false path of the failing build steps by 39.9 mV
 from -40 C to -39 C. A smaller false step within the bound is left to the operating point at
-27 C and the second path, which lie 1.3 mV and more off that path.
+27 C, which lies 1.3 mV off that path.
 
 Above 125 C the leakage lifts VREF by up to 5 mV/K, so the tc_wide sweep is held by the slope
 bound only inside -40 C to 125 C, and over its whole range by the second path.
@@ -160,7 +166,7 @@ PG stayed put, each volt of VDD would change the mirror's VSG by a volt, and VRE
 units at a gm/ID of up to 6 /V (today's units run near 2 /V). The loop only reduces it. The
 bound is 3 V/V, or 30 mV for the bench's 10 mV steps. It refuses only gross jumps, and the
 20 mV jumps that the line bench once took at slow_cold with ngspice's default reltol would pass
-it. Those are caught by the operating point at 3.3 V and the second path. The steepest true step of the sized block is 0.006 mV (0.58 mV/V, fast_hot).
+it. Such a path is caught only where it stays off at 3.3 V, by the fresh operating point. The steepest true step of the sized block is 0.006 mV (0.58 mV/V, fast_hot).
 
 ## Reproducible layout
 
