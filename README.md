@@ -101,7 +101,7 @@ SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on
 | `spec/` | the specification, the two unlocked crossings, and the amplifier sizes picked by hand |
 | `cells/` | generated SPICE schematic (committed; the first line says so) |
 | `layout/` | KLayout Python glue |
-| `benches/` | ngspice decks that signoff runs, and `loop.tcl`, the loop-gain bench (a command bench that breaks the loop in the netlist signoff gives it). The tc, tc_wide and line decks also solve their range along a second path and take a fresh operating point, for the guard |
+| `benches/` | ngspice decks that signoff runs, and `loop.tcl`, the loop-gain bench (a command bench that breaks the loop in the netlist signoff gives it). The tc, tc_wide and line decks also take a fresh operating point, and tc_wide solves its range along a second path, for the guard |
 | `signoff/` | configuration, the locked copy of the limits, the pending list |
 | `scripts/` | `box_tc.py`, the box TC recomputed from a tc bench table with numpy |
 | `tests/` | tcltest suites, pytest cases, `cases/` (own inputs), `fixtures/` (tables recorded from sign-off runs), `faults/` |
