@@ -24,7 +24,7 @@ $(CHAR): $(SPEC) lib/cabin/characterise.tcl lib/cabin/mos.tcl lib/cabin/fit.tcl 
 
 size: $(DESIGN)
 
-$(DESIGN): $(CHAR) $(SPEC) spec/amplifier.json spec/crossings.toml signoff/bandgap.toml \
+$(DESIGN): $(CHAR) $(SPEC) spec/startup.json spec/crossings.toml signoff/bandgap.toml \
 		lib/cabin/size.tcl lib/cabin/predict.tcl lib/cabin/netlist.tcl lib/cabin/amplifier.tcl \
 		lib/cabin/loop.tcl lib/cabin/mos.tcl
 	$(CABIN) size -spec $(SPEC) -out $@

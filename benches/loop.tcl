@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Loop gain and phase margin of the core, as a command bench of signoff (tclsh benches/loop.tcl CELL)
+# Loop gain and phase margin of the core, broken at PG, as a command bench of signoff (tclsh benches/loop.tcl CELL)
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require cabin
 

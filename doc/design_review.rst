@@ -48,18 +48,31 @@ Findings of the first review
        netlist at the crossings); ``tests/size.test``.
    * - DR3
      - At 60 dB of loop gain the line regulation is 2.9 mV/V and PSRR at 1 kHz is only 0.6 dB
-       above its row.
+       above its row. The two-stage amplifier of the first blocks (PMOS pair into an NMOS
+       mirror, an NMOS second stage sinking the diode P0 on PG, Miller capacitor) gave 53.8 dB
+       to 61.0 dB and 25 to 34 degrees on the extracted block of 025eef8. With P0 as its load,
+       PG (about 200 kohm and 3.1 pF to 3.4 pF of mirror gates) put a pole at the unity
+       crossing, and the Miller capacitor closed a local loop that the break at the second
+       stage left intact.
      - high
-     - Not built in the signed-off block. The netlist and layout build a cascoded mirror for a
-       design with a ``cascode`` section (legs A, B and C cascoded, their VSD set to P0's
-       VSG by a copy of a mirror unit under a copy of a cascode unit), and
-       ``lib/cabin/amplifier.tcl`` sizes such an amplifier by gm/ID. That design was not
-       adopted. On its schematic the rejection at 1 kHz reached 60 dB to 80 dB, but with the
-       pair's body on TAIL the operating point failed to converge at several corners, with
-       the body on VDD and a large pair the rejection fell to 34 dB, and with the sized
-       amplifier the schematic-corrected worst box rose to 35.7 ppm/C (row 35 ppm/C). A
-       Miller capacitor from O1 to PG, which follows VDD, also fed the supply into O1.
-     - line and psrr rows at every corner; loop_gain row of the loop bench.
+     - The amplifier is a folded cascode that drives PG directly, and P0 is gone. The PMOS
+       pair (body on TAIL, so that the supply does not couple into node B through the
+       gate-to-body capacitance) folds into NMOS sinks with NMOS cascodes, and a cascoded PMOS
+       mirror closes the load. The legs P1 to P3 and the tail are cascoded, with their gate
+       line PC set by the diode PD and the folding cascodes' gate NCAS by the diode NK.
+       ``bin/cabin size`` sizes the mirror, cascodes, pair, sinks, load and supply capacitor
+       by gm/ID from our own tables (``lib/cabin/amplifier.tcl``). On the schematic of the
+       sized design (the tool's sizes run by a study script at the seven locked corners, the
+       own corner slow_hot_low and two top-end cases) the loop gain was 73.8 dB to 86.9 dB,
+       the phase margin 74.1 to 77.2 degrees, the unity crossing 190 kHz to 218 kHz and PSRR at
+       1 kHz 97.9 dB to 113.0 dB. Three searches before this one were run and rejected: bias
+       diodes sized to a voltage at 20 um, which the tables put short of room at every hot
+       point, diodes as short as 4 um and 8 um, whose block fell off its operating point at
+       fast_hot and fast_hot_low (VREF 2.24 V and 1.37 V on the schematic), and a saturation
+       voltage of 2/(gm/ID) with 0.1 V of margin, under which no load and load cascode fitted
+       between VDD and PG. The diodes now keep the size of the first study (1 um by 20 um).
+     - line and psrr rows at every corner; loop_gain and phase_margin rows of the loop bench,
+       broken at PG; ``tests/amplifier.test``.
    * - DR4
      - Start-up checks could not catch a removed start-up device, because the transient from
        zero started by itself and the figures were compared with the run's own last value.
@@ -266,3 +279,36 @@ Findings after the sized block
      - ``guard-steep-outside`` (a true rise of 5 mV/K above 125 C passes),
        ``guard-second-path-split``,
        ``guard-retrace-past`` and ``guard-retrace-under``; tc_wide bench at every corner.
+   * - DR15
+     - The folding cascode's headroom was taken at res wcs. With ss devices, res bcs, 2.7 V
+       and 125 C the leg current is about 20 % higher and the mirror's VSG larger, and the
+       study's sizing left about 0.14 V across the cascode. No locked corner has ss devices at
+       125 C.
+     - medium
+     - slow_hot_low (ss, hbt typ, res and cap bcs, 2.7 V, 125 C) is a corner of
+       ``signoff/bandgap.toml``. The sizing evaluates every device's room above its
+       saturation voltage there and at every other corner from -40 C to 125 C, and prints
+       it. On the schematic of the sized design at slow_hot_low, PG sat at 1.19 V and the
+       folding node at 0.60 V, 0.60 V across the folding cascode. The hand figures still put
+       the tail cascode, the sinks and the load cascode short at 125 C
+       (cabin:amplifier:headroom).
+     - every bench at slow_hot_low; the tool's printed margins.
+   * - DR16
+     - The matching table referred the folding sinks to the input by their gm/ID over the
+       pair's, where their gm over the pair's is right (a sink carries 1.5 times a pair
+       device's current here), and put the offset gain at 4.8 instead of R2/R1 + VT/dVBE.
+     - medium
+     - ``cabin::amplifier::terms`` refers the sinks and the PMOS load by their gm over the
+       pair's gm and multiplies by R2/R1 + VT/dVBE. The sizing prints every term. At the
+       sized design: leg C mirror 1.30 mV, leg A against B 0.25 mV, pair 0.80 mV, sinks
+       1.02 mV, load 0.21 mV, 1.86 mV together against 1.91 mV. 100 seeds of the MOS
+       mismatch alone on its schematic gave 1.68 mV.
+     - ``make matching`` on the extracted block; mc_sigma; ``amplifier-terms-hand``.
+   * - DR17
+     - With PG on the amplifier's high-impedance output, any current the start-up still draws
+       from PG is an input offset of that current over the pair's gm, about 0.14 mV at VREF
+       per nA.
+     - low
+     - The start-up's off-state current at PG is printed by the start-up check at ff and
+       125 C and held below 0.3 nA.
+     - ``tests/startup.test``; tc bench at the hot corners.

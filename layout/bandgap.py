@@ -13,12 +13,26 @@ from parts import Mos, capacitor, hbt_array, mos_row, resistor_bank, upright  # 
 from route import Floorplan, row_of  # noqa: E402
 
 MOS_CELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
-TRACK_ORDER = ["VDD", "VSS", "PG", "NS", "PM", "PC", "HA", "HB", "HC", "HT", "A", "B", "TAIL", "D1", "O1", "X",
-               "VREF", "TAP", "QB", "C"]
-LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "PC", "O1", "TAIL", "D1", "X", "TAP"]
+TRACK_ORDER = ["VDD", "VSS", "PG", "PC", "NS", "NCAS", "HA", "HB", "HC", "HT", "A", "B", "TAIL", "FA", "FB", "XA",
+               "LHA", "LHB", "X", "VREF", "TAP", "QB", "C"]
+LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "PC", "TAIL", "FA", "FB", "XA", "X", "TAP"]
 
-# compensation capacitors: top plate net, bottom plate net
-CAPACITORS = {"miller": ("O1", "PG"), "supply": ("VDD", "PG"), "output": ("O1", "VSS")}
+# model of each MOS role, as the netlist connects its body
+ROLES = {
+    ("mirror",): "sg13_hv_pmos",
+    ("cascode",): "sg13_hv_pmos",
+    ("pair",): "sg13_hv_pmos",
+    ("load",): "sg13_hv_pmos",
+    ("load_cascode",): "sg13_hv_pmos",
+    ("bias", "pc"): "sg13_hv_pmos",
+    ("startup", "pullup"): "sg13_hv_pmos",
+    ("sink",): "sg13_hv_nmos",
+    ("fold",): "sg13_hv_nmos",
+    ("bias", "ncas"): "sg13_hv_nmos",
+    ("startup", "sense"): "sg13_hv_nmos",
+    ("startup", "pulldown"): "sg13_hv_nmos",
+    ("bypass",): "sg13_hv_nmos",
+}
 
 # fingers: the kit's least width, and the widest that one tie strip on each side keeps within 20 um (LU.a)
 MIN_FINGER = 0.3
@@ -91,30 +105,23 @@ def bypass(design):
     return device
 
 
-def cascode(design):
-    """Cascoded tail units (0 or all of them), or None for the first block's simple mirror.
-
-    A design with a cascode section has the cascoded mirror, its bias branch and the start-up
-    that senses VREF, as in the netlist.
-    """
-    if "cascode" not in design:
-        if "bias" in design:
-            raise DesignError("design: bias: there is no cascode section for it to bias")
-        return None
-    for path, model in ((("cascode",), "sg13_hv_pmos"), (("bias", "sink"), "sg13_hv_nmos")):
-        if field(design, *path, "device") != model:
-            raise DesignError(f"design: {'.'.join(path)}.device: {field(design, *path, 'device')!r} is not {model}")
-    count(design, "cascode", "fingers")
-    tail, units = field(design, "cascode", "tail_units"), count(design, "mirror", "tail_units")
-    if isinstance(tail, bool) or not isinstance(tail, int) or tail not in (0, units):
-        raise DesignError(f"design: cascode.tail_units: must be 0 or the tail's {units} units, not {tail!r}")
-    return tail
+def pair(design):
+    """MA and MB in one well on pair.body. The input named by pair.diode_input drives FA, the load's diode side."""
+    body, diode = field(design, "pair", "body"), field(design, "pair", "diode_input")
+    if body not in ("TAIL", "VDD"):
+        raise DesignError(f"design: pair.body: {body!r} is neither TAIL nor VDD")
+    if diode not in ("A", "B"):
+        raise DesignError(f"design: pair.diode_input: {diode!r} is neither A nor B")
+    units, well = count(design, "pair", "units"), "" if body == "VDD" else body
+    drains = {"A": "FA", "B": "FB"} if diode == "A" else {"A": "FB", "B": "FA"}
+    return sum((transistors(design, ("pair",), "M" + gate, units, drains[gate], gate, "TAIL", well)
+                for gate in ("A", "B")), [])
 
 
 def transistors(design, group, name, units, drain, gate, source, body=""):
     model = field(design, *group, "device")
-    if model not in MOS_CELLS:
-        raise DesignError(f"design: {'.'.join(group)}.device: {model!r} is no HV MOS")
+    if model != ROLES[group]:
+        raise DesignError(f"design: {'.'.join(group)}.device: {model!r} is not {ROLES[group]}")
     w, l = size(design, *group, "w_um"), size(design, *group, "l_um")
     fingers = count(design, *group, "fingers") if "fingers" in field(design, *group) else 1
     drawn = [Mos(f"{name}_{n}", MOS_CELLS[model], w, l, drain, gate, source, fingers, body) for n in range(units)]
@@ -128,42 +135,41 @@ def transistors(design, group, name, units, drain, gate, source, body=""):
 
 def devices(design):
     """MOS groups in drawing order, PMOS first. A group is kept together where it fits one row."""
-    mirror = ("mirror",)
-    p0, k, tail = count(design, "mirror", "p0_units"), count(design, "hbt", "K"), count(design, "mirror", "tail_units")
-    pairs = count(design, "pair", "units")
-    cascoded = cascode(design)
-    if cascoded is None:
-        legs = [("P0", p0, "PG"), ("P1", k, "A"), ("P2", 1, "B"), ("P3", 1, "VREF"), ("P4", tail, "TAIL")]
-        pmos = [sum((transistors(design, mirror, name, units, drain, "PG", "VDD") for name, units, drain in legs), [])]
-    else:
-        # leg name, units, head net between mirror and cascode unit, cascode drain
-        legs = [("P0", p0, "PG", None), ("P1", k, "HA", "A"), ("P2", 1, "HB", "B"), ("P3", 1, "HC", "VREF")]
-        legs.append(("P4", tail, "HT", "TAIL") if cascoded else ("P4", tail, "TAIL", None))
-        pmos = [
-            sum((transistors(design, mirror, name, units, head, "PG", "VDD") for name, units, head, _ in legs), []),
-            sum((transistors(design, ("cascode",), name + "C", units, drain, "PC", head)
-                 for name, units, head, drain in legs if drain), []),
-            transistors(design, mirror, "PB", 1, "PM", "PM", "VDD")
-            + transistors(design, ("cascode",), "PD", 1, "PC", "PC", "PM")
-            + transistors(design, mirror, "P5", 1, "NS", "PG", "VDD"),
-        ]
-    pmos += [
-        transistors(design, ("pair",), "MA", pairs, "D1", "A", "TAIL")
-        + transistors(design, ("pair",), "MB", pairs, "O1", "B", "TAIL"),
+    k, sinks = count(design, "hbt", "K"), count(design, "sink", "units")
+    tail, bias = count(design, "mirror", "tail_units"), count(design, "mirror", "bias_units")
+
+    # leg name, units, head net between mirror and cascode unit, cascode drain
+    legs = [("P1", k, "HA", "A"), ("P2", 1, "HB", "B"), ("P3", 1, "HC", "VREF"), ("P4", tail, "HT", "TAIL")]
+    mirror = sum((transistors(design, ("mirror",), name, units, head, "PG", "VDD")
+                  for name, units, head, _ in legs), [])
+    mirror += transistors(design, ("mirror",), "P5", bias, "NS", "PG", "VDD")
+    mirror += transistors(design, ("mirror",), "P6", bias, "NCAS", "PG", "VDD")
+    cascodes = sum((transistors(design, ("cascode",), name + "C", units, drain, "PC", head)
+                    for name, units, head, drain in legs), [])
+
+    pmos = [
+        mirror,
+        cascodes,
+        pair(design),
+        transistors(design, ("load",), "LA", 1, "LHA", "XA", "VDD")
+        + transistors(design, ("load",), "LB", 1, "LHB", "XA", "VDD")
+        + transistors(design, ("load_cascode",), "LAC", 1, "XA", "PC", "LHA")
+        + transistors(design, ("load_cascode",), "LBC", 1, "PG", "PC", "LHB"),
+        transistors(design, ("bias", "pc"), "PD", 1, "PC", "PC", "VDD"),
         transistors(design, ("startup", "pullup"), "S1", 1, "X", "VSS", "VDD"),
     ]
     nmos = [
-        transistors(design, ("load",), "NA", count(design, "load", "units"), "D1", "D1", "VSS")
-        + transistors(design, ("load",), "NB", count(design, "load", "units"), "O1", "D1", "VSS"),
-        transistors(design, ("second",), "N2", count(design, "second", "units"), "PG", "O1", "VSS"),
-        transistors(design, ("startup", "sense"), "S2", 1, "X", "A" if cascoded is None else "VREF", "VSS"),
-        transistors(design, ("startup", "pulldown"), "S3", 1, "PG", "X", "VSS"),
+        transistors(design, ("sink",), "NFA", sinks, "FA", "NS", "VSS")
+        + transistors(design, ("sink",), "NFB", sinks, "FB", "NS", "VSS")
+        + transistors(design, ("sink",), "N5", bias, "NS", "NS", "VSS")
+        + transistors(design, ("sink",), "NC", bias, "PC", "NS", "VSS"),
+        transistors(design, ("fold",), "NCA", 1, "XA", "NCAS", "FA")
+        + transistors(design, ("fold",), "NCB", 1, "PG", "NCAS", "FB"),
+        transistors(design, ("bias", "ncas"), "NK", 1, "NCAS", "NCAS", "VSS"),
+        transistors(design, ("startup", "sense"), "S2", 1, "X", "A", "VSS"),
+        transistors(design, ("startup", "pulldown"), "S3", 1, "PG", "X", "VSS")
+        + transistors(design, ("startup", "pulldown"), "S4", 1, "PC", "X", "VSS"),
     ]
-    if cascoded is not None:
-        nmos.append(transistors(design, ("bias", "sink"), "N5", 1, "NS", "NS", "VSS")
-                    + transistors(design, ("bias", "sink"), "NC", 1, "PC", "NS", "VSS"))
-        nmos.append(transistors(design, ("startup", "pulldown"), "S4", 1, "PC", "X", "VSS")
-                    + transistors(design, ("startup", "charge"), "S7", 1, "VDD", "X", "O1"))
     if bypass(design) == "sg13_hv_nmos":
         nmos.append(transistors(design, ("bypass",), "M4", count(design, "bypass", "count"), "VREF", "TAP", "C"))
     return pmos, nmos
@@ -243,15 +249,15 @@ def passives(kit, design):
         chains.append((units, first, last, "bottom" if units % 2 == 0 else "top", inner))
     blocks = [resistor_bank(kit, chains, size(design, "resistor", "w_um"), size(design, "resistor", "l_um"))]
     compensation = design.get("compensation")
-    if not isinstance(compensation, dict) or not compensation:
-        raise DesignError("design: compensation: needs at least one of output, supply and miller")
+    if not isinstance(compensation, dict) or "supply" not in compensation:
+        raise DesignError("design: compensation: needs the supply capacitor")
     for key in compensation:
-        if key not in CAPACITORS:
-            raise DesignError(f"design: compensation.{key}: unknown, only output, supply and miller are built")
-        if field(design, "compensation", key, "device") != "cap_cmim":
-            raise DesignError(f"design: compensation.{key}.device: only cap_cmim is drawn")
-        blocks.append(capacitor(kit, size(design, "compensation", key, "w_um"),
-                                size(design, "compensation", key, "l_um"), *CAPACITORS[key]))
+        if key != "supply":
+            raise DesignError(f"design: compensation.{key}: unknown, only supply (VDD to PG) is built")
+    if field(design, "compensation", "supply", "device") != "cap_cmim":
+        raise DesignError("design: compensation.supply.device: only cap_cmim is drawn")
+    blocks.append(capacitor(kit, size(design, "compensation", "supply", "w_um"),
+                            size(design, "compensation", "supply", "l_um"), "VDD", "PG"))
     return blocks
 
 
@@ -301,8 +307,7 @@ def narrowest(kit, design):
 
 def build(kit, design, width, name):
     top = kit.layout.create_cell(name)
-    absent = ({"TAP"} if bypass(design) is None else set()) | ({"PC"} if cascode(design) is None else set())
-    labels = [net for net in LABELS if net not in absent]
+    labels = [net for net in LABELS if net != "TAP" or bypass(design)]
     floorplan(kit, design, width).build(top, labels)
     return top
 

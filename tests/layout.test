@@ -29,12 +29,22 @@ test layout-missing-design {a missing design is refused} -body {
     cabin::layout::write build/tests/no-such-design.json build/tests/x.gds
 } -returnCodes error -match glob -result {*cannot read the design}
 
+test layout-missing-field {a design without the pair's body net is refused by the glue} -body {
+    set text [cabin::slurp tests/cases/bandgap.folded.json]
+    if {![regsub {"body": "TAIL",\s*} $text {} text]} {
+        error "no pair.body in the folded design"
+    }
+    cabin::layout::write [makeFile $text no_body.json] build/tests/no_body/bandgap.gds
+} -cleanup {
+    file delete -force build/tests/no_body
+} -returnCodes error -match glob -result {*DesignError: design: pair.body: missing*}
+
 # Magic named the extracted net pieces differently for two GDS files of the same geometry,
 # and ngspice then followed another DC path, so the same design must give the same bytes
 test layout-reproducible {two builds of one design in two folders are equal byte for byte} -body {
     set bytes {}
     foreach folder {layout_a layout_b} {
-        set path [cabin::layout::write tests/cases/bandgap.start.json build/tests/$folder/bandgap.gds]
+        set path [cabin::layout::write tests/cases/bandgap.folded.json build/tests/$folder/bandgap.gds]
         set chan [open $path rb]
         lappend bytes [read $chan]
         close $chan

@@ -53,45 +53,79 @@ proc crossings {result} {
 
 # Break
 
-test loop-break-schematic {both units of the second stage move to the new net, nothing else does} -body {
+test loop-break-schematic {every mirror unit on PG moves to the new net, nothing else does} -body {
     set original [split [cabin::slurp [case loop_schematic.spice]] \n]
     set broken [cabin::loop::break_loop [join $original \n] bandgap]
     set lines [split [dict get $broken text] \n]
     list [dict get $broken units] [dict get $broken drive] [dict get $broken ports] \
         [lsearch -all -inline $lines *loop_gate*] \
         [string equal [lsearch -all -inline -not $lines *loop_gate*] \
-            [lsearch -all -inline -not -regexp $original {^(\.subckt|XN2_)}]]
-} -result [list {XN2_0 XN2_1} O1 {VDD VSS VREF O1 loop_gate} \
-    [list {.subckt bandgap VDD VSS VREF O1 loop_gate} \
-        {XN2_0 PG loop_gate VSS VSS sg13_hv_nmos w=1u l=4u ng=1} \
-        {XN2_1 PG loop_gate VSS VSS sg13_hv_nmos w=1u l=4u ng=1}] 1]
+            [lsearch -all -inline -not -regexp $original {^(\.subckt|XP[1-6]_)}]]
+} -result [list {XP1_0 XP1_1 XP3_0 XP4_0 XP5_0 XP6_0} PG {VDD VSS VREF PG loop_gate} \
+    [list {.subckt bandgap VDD VSS VREF PG loop_gate} \
+        {XP1_0 HA loop_gate VDD VDD sg13_hv_pmos w=8u l=20u ng=1} \
+        {XP1_1 HA loop_gate VDD VDD sg13_hv_pmos w=8u l=20u ng=1} \
+        {XP3_0 HC loop_gate VDD VDD sg13_hv_pmos w=8u l=20u ng=1} \
+        {XP4_0 HT loop_gate VDD VDD sg13_hv_pmos w=8u l=20u ng=1} \
+        {XP5_0 NS loop_gate VDD VDD sg13_hv_pmos w=8u l=20u ng=1} \
+        {XP6_0 NCAS loop_gate VDD VDD sg13_hv_pmos w=8u l=20u ng=1}] 1]
 
-test loop-break-extracted {units on two pieces of O1, one with drain and source swapped and one continued} -body {
+test loop-break-schematic-drivers {NCB, LBC, S3 and CS stay on PG} -body {
+    set broken [cabin::loop::break_loop [cabin::slurp [case loop_schematic.spice]] bandgap]
+    lsearch -all -inline -regexp [split [dict get $broken text] \n] {^X(NCB|LBC|S3|CS)}
+} -result {{XNCB_0 PG NCAS FB VSS sg13_hv_nmos w=4u l=4u ng=1} {XLBC_0 PG PC LHB VDD sg13_hv_pmos w=4u l=4u ng=1}\
+    {XS3_0 PG X VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1} {XCS VDD PG cap_cmim w=40u l=40u}}
+
+test loop-break-extracted {units on two pieces of PG: an M line with drain and source swapped, a continued X line} -body {
     set broken [cabin::loop::break_loop [cabin::slurp [case loop_extracted.spice]] bandgap]
     set lines [split [dict get $broken text] \n]
     list [dict get $broken units] [dict get $broken drive] [lindex $lines 2] \
-        [lsearch -all -inline -regexp $lines {^X7[01] }] [lsearch -inline $lines X51*]
-} -result [list {X70 X71} o1__label2xt4 {.subckt bandgap VDD VSS VREF o1__label2xt4 loop_gate} \
-    [list {X70 pg__label6xt3 loop_gate VSS__label12xt59 VSS__label12xt58 sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre_layout=0} \
-        {X71 VSS__label12xt60 loop_gate pg__label6xt7 VSS__label12xt58 sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre_layout=0}] \
-    {X51 VSS__label12xt51 d1__label11xt5 o1__label2xt0 VSS__label12xt50 sg13_hv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=32u pre_layout=0}]
+        [lsearch -all -inline -regexp $lines {^(X0|M1|X2) }] [lsearch -all -inline -regexp $lines {^(X3|M4|X5|X6) }]
+} -result [list {X0 M1 X2} PG__3 {.subckt bandgap VDD VSS VREF PG__3 loop_gate} \
+    [list {X0 HA__1 loop_gate VDD__2 VDD__1 sg13_hv_pmos ad=3.04p pd=16.76u as=3.04p ps=16.76u w=8u l=20u pre_layout=0} \
+        {M1 VDD__4 loop_gate HT__1 VDD__1 sg13_hv_pmos ad=3.04p pd=16.76u as=3.04p ps=16.76u w=8u l=20u pre_layout=0} \
+        {X2 NS__1 loop_gate VDD__3 VDD__1 sg13_hv_pmos ad=3.04p pd=16.76u as=3.04p ps=16.76u w=8u l=20u pre_layout=0}] \
+    [list {X3 PG__1 NCAS__1 FB__1 VSS__1 sg13_hv_nmos ad=1.52p pd=8.76u as=1.52p ps=8.76u w=4u l=4u pre_layout=0} \
+        {M4 PG__2 PC__1 LHB__1 VDD__5 sg13_hv_pmos ad=1.52p pd=8.76u as=1.52p ps=8.76u w=4u l=4u pre_layout=0} \
+        {X5 PG__2 X__1 VSS__2 VSS__1 sg13_hv_nmos ad=0.114p pd=1.36u as=0.114p ps=1.36u w=0.3u l=10u pre_layout=0} \
+        {X6 VDD__6 PG__1 cap_cmim l=40u w=40u}]]
 
-test loop-break-extracted-pieces {the O1 pieces keep their wiring and capacitance} -body {
+test loop-break-extracted-order {the first unit's piece drives, whichever piece that is} -body {
+    set text [cabin::slurp [case loop_extracted.spice]]
+    set moved [string map {"X0 HA__1 PG__3" "X0 HA__1 PG__5"} $text]
+    list [dict get [cabin::loop::break_loop $text bandgap] drive] \
+        [dict get [cabin::loop::break_loop $moved bandgap] drive]
+} -result {PG__3 PG__5}
+
+test loop-break-extracted-pieces {the PG pieces keep their wiring and capacitance} -body {
     set broken [cabin::loop::break_loop [cabin::slurp [case loop_extracted.spice]] bandgap]
     lsearch -all -inline [split [dict get $broken text] \n] {[RC]w*}
-} -result {{Rw4 o1 o1__label2xn1 50.5605} {Rw8 o1__label2xn1 o1__label2xt4 83.3227} {Rw9 o1__label2xn1 o1__label2xt5 71.4946} {Cw494 VSS o1__label2xt4 1.24286e-14} {Cw495 VSS o1__label2xt5 1.1e-14}}
+} -result {{Rw1 PG__1 PG__2 12.4871} {Rw2 PG__2 PG__3 40.0913} {Rw3 PG__3 PG__5 33.0028} {Cw1 VSS PG__3 1.24286e-14} {Cw2 VSS PG__5 1.1e-14}}
 
-test loop-break-block {the block's schematic has one unit} -body {
-    dict get [cabin::loop::break_loop [cabin::slurp cells/bandgap.spice] bandgap] units
-} -result XN2_0
+test loop-break-block {every unit of P1 to P6 of the folded-cascode schematic moves, and only those} -body {
+    set design [cabin::netlist::read_design [case bandgap.folded.json]]
+    set broken [cabin::loop::break_loop [cabin::netlist::bandgap $design] bandgap]
+    set units [dict get $broken units]
+    list [llength $units] [lsort -unique [lmap unit $units {regsub {_\d+$} $unit {}}]] [dict get $broken drive]
+} -result {24 {XP1 XP2 XP3 XP4 XP5 XP6} PG}
 
-test loop-break-no-gate {a netlist without an NMOS gate on O1 fails} -body {
-    failure {cabin::loop::break_loop [cabin::slurp [case loop_no_o1_gate.spice]] bandgap}
-} -result {no NMOS of bandgap has its gate on net O1}
+test loop-break-no-gate {a netlist without a MOS gate on PG fails} -body {
+    failure {cabin::loop::break_loop [cabin::slurp [case loop_no_pg_gate.spice]] bandgap}
+} -result {no MOS of bandgap has its gate on net PG}
 
-test loop-break-off-pg {an NMOS gate on O1 whose channel misses PG fails} -body {
-    failure {cabin::loop::break_loop [cabin::slurp [case loop_off_pg.spice]] bandgap}
-} -result {NMOS XN3_0 has its gate on O1 but no terminal on PG}
+test loop-break-nmos {an NMOS gated by PG fails} -body {
+    failure {cabin::loop::break_loop [cabin::slurp [case loop_nmos_on_pg.spice]] bandgap}
+} -result {NMOS XN9_0 has its gate on PG, so the break would leave a path around it}
+
+test loop-break-off-vdd {a PMOS gated by PG with its source off VDD fails, though its body is on VDD} -body {
+    failure {cabin::loop::break_loop [cabin::slurp [case loop_pmos_off_vdd.spice]] bandgap}
+} -result {PMOS XP1C_0 has its gate on PG but its source on HA, not on VDD}
+
+test loop-break-off-vdd-extracted {a unit on a piece of PG whose channel misses every VDD piece fails} -body {
+    set text [string map {"X2 NS__1 PG__5 VDD__3" "X2 NS__1 PG__5 HB__3"} \
+        [cabin::slurp [case loop_extracted.spice]]]
+    failure {cabin::loop::break_loop $text bandgap}
+} -result {PMOS X2 has its gate on PG but its source on HB__3, not on VDD}
 
 test loop-break-no-cell {a cell that the netlist lacks fails} -body {
     failure {cabin::loop::break_loop [cabin::slurp [case loop_schematic.spice]] bandgap_trim}
@@ -103,10 +137,10 @@ test loop-break-taken-name {a cell that already has the new net fails} -body {
     failure {cabin::loop::break_loop $text bandgap}
 } -result {the cell already has a net loop_gate}
 
-test loop-break-short-line {an NMOS line with three nodes fails} -body {
-    set text [string map {"XN2_1 PG O1 VSS VSS" "XN2_1 PG O1 VSS"} [cabin::slurp [case loop_schematic.spice]]]
+test loop-break-short-line {a MOS line with three nodes fails} -body {
+    set text [string map {"XP4_0 HT PG VDD VDD" "XP4_0 HT PG VDD"} [cabin::slurp [case loop_schematic.spice]]]
     failure {cabin::loop::break_loop $text bandgap}
-} -match glob -result {cannot read the NMOS line 'XN2_1 PG O1 VSS sg13_hv_nmos*}
+} -match glob -result {cannot read the MOS line 'XP4_0 HT PG VDD sg13_hv_pmos*}
 
 test loop-same-point {VREF 0.49 mV from the closed loop's passes, either way} -body {
     list [cabin::loop::same_point 1.04049 1.04] [cabin::loop::same_point 1.04 1.04049]
@@ -208,8 +242,8 @@ test loop-no-table {a missing table fails} -body {
 
 # The whole bench on the stand-in loop
 
-# Magnitude and phase in degrees of T of tests/cases/loop_standin.spice: T0 = gm1 R1 gm2 R2 over
-# poles at R1 (C1 + 2 Cg) and R2 C2
+# Magnitude and phase in degrees of T of tests/cases/loop_standin.spice: T0 = gm R 2 gm_unit R_leg
+# over poles at R (C + 2 Cg) on PG and R_leg C_leg on A
 proc standin_t {frequency} {
     set pi [expr {acos(-1)}]
     set w [expr {2 * $pi * $frequency}]
@@ -257,12 +291,12 @@ test loop-standin {the bench reads T0 and the margin of the stand-in within 0.2 
         [near $measured_unity $unity [expr {0.02 * $unity}]] [format "%.2f %.3g %.1f" $gain $unity $margin]
 } -result {0 {loop_gain_db phase_margin_deg} 1 1 1 {66.02 1.91e+05 64.4}}
 
-test loop-standin-no-gate {the bench exits non-zero without an O1 gate} -body {
-    run_bench [case loop_no_o1_gate.spice] [makeDirectory no_gate]
-} -result {1 {loop: no NMOS of bandgap has its gate on net O1}}
+test loop-standin-no-gate {the bench exits non-zero without a gate on PG} -body {
+    run_bench [case loop_no_pg_gate.spice] [makeDirectory no_gate]
+} -result {1 {loop: no MOS of bandgap has its gate on net PG}}
 
 test loop-standin-failed-run {the bench exits non-zero when ngspice fails} -body {
-    set text [string map {"Rtop VDD" "Xbroken O1 VSS nokit_part\nRtop VDD"} [cabin::slurp [case loop_standin.spice]]]
+    set text [string map {"Rtop VDD" "Xbroken A VSS nokit_part\nRtop VDD"} [cabin::slurp [case loop_standin.spice]]]
     set folder [makeDirectory failed_run]
     lassign [run_bench [makeFile $text standin_broken.spice $folder] $folder] status output
     list $status [string match "loop: *build/run/loop: ngspice failed*" $output]

@@ -33,57 +33,54 @@ proc line_of {netlist name} {
     lsearch -inline -regexp [split $netlist \n] "^$name "
 }
 
-test startup-rewrite-plain {the legs move to DRIVE, P0 keeps PG, leg C's first unit is sensed} -body {
-    set open [rewrite startup_plain.spice]
+test startup-rewrite-folded {every unit on PG moves to DRIVE, leg C's first unit is sensed, the rest stays} -body {
+    set open [rewrite startup_folded.spice]
     set netlist [dict get $open netlist]
-    list [dict get $open moved] [dict get $open kept] [line_of $netlist XP0_1] \
-        [line_of $netlist XP3_0] [line_of $netlist XP4_0] [line_of $netlist XN2_0] \
-        [line_of $netlist XS3_0] [lsearch -inline [split $netlist \n] .subckt*] \
+    list [dict get $open moved] [line_of $netlist XP3_0] [line_of $netlist XP4_0] \
+        [line_of $netlist XP3C_0] [line_of $netlist XNCB_0] [line_of $netlist XLBC_0] \
+        [line_of $netlist XS3_0] [line_of $netlist XCS] [lsearch -inline [split $netlist \n] .subckt*] \
         [lsearch -inline [split $netlist \n] VLEG_SENSE*]
-} -result {{XP1_0 XP1_1 XP2_0 XP3_0 XP4_0} {XP0_0 XP0_1}\
-    {XP0_1 PG PG VDD VDD sg13_hv_pmos w=2u l=20u ng=1}\
-    {XP3_0 VREF DRIVE LEG_SENSE VDD sg13_hv_pmos w=2u l=20u ng=1}\
-    {XP4_0 TAIL DRIVE VDD VDD sg13_hv_pmos w=2u l=20u ng=1}\
-    {XN2_0 PG O1 VSS VSS sg13_hv_nmos w=1u l=4u ng=1}\
-    {XS3_0 PG X VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1}\
+} -result {{XP1_0 XP1_1 XP2_0 XP3_0 XP4_0 XP5_0 XP6_0}\
+    {XP3_0 HC DRIVE LEG_SENSE VDD sg13_hv_pmos w=8u l=20u ng=1}\
+    {XP4_0 HT DRIVE VDD VDD sg13_hv_pmos w=8u l=20u ng=1}\
+    {XP3C_0 VREF PC HC VDD sg13_hv_pmos w=4u l=4u ng=1}\
+    {XNCB_0 PG NCAS FB VSS sg13_hv_nmos w=4u l=4u ng=1}\
+    {XLBC_0 PG PC LHB VDD sg13_hv_pmos w=4u l=4u ng=1}\
+    {XS3_0 PG X VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1} {XCS VDD PG cap_cmim w=40u l=40u}\
     {.subckt bandgap_open VDD VSS VREF DRIVE} {VLEG_SENSE VDD LEG_SENSE 0}}
 
-test startup-rewrite-cascode {P0's cascode and the leg cascodes keep their gate on PC} -body {
-    set open [rewrite startup_cascode.spice]
-    set netlist [dict get $open netlist]
-    list [dict get $open moved] [dict get $open kept] [line_of $netlist XP0C_0] \
-        [line_of $netlist XP3_0] [line_of $netlist XP3C_0]
-} -result {{XP1_0 XP2_0 XP3_0 XP4_0} {XP0_0 XP0_1} {XP0C_0 PG PC H0 VDD sg13_hv_pmos w=8u l=2u ng=1}\
-    {XP3_0 HC DRIVE LEG_SENSE VDD sg13_hv_pmos w=2u l=20u ng=1}\
-    {XP3C_0 VREF PC HC VDD sg13_hv_pmos w=8u l=2u ng=1}}
-
-test startup-rewrite-without {without the start-up S1 to S3 are left out and nothing else} -body {
-    set with [split [dict get [rewrite startup_plain.spice 1] netlist] \n]
-    set without [split [dict get [rewrite startup_plain.spice 0] netlist] \n]
-    list [dict get [rewrite startup_plain.spice 0] removed] \
+test startup-rewrite-without {without the start-up S1 to S4 are left out and nothing else} -body {
+    set with [split [dict get [rewrite startup_folded.spice 1] netlist] \n]
+    set without [split [dict get [rewrite startup_folded.spice 0] netlist] \n]
+    list [dict get [rewrite startup_folded.spice 0] removed] \
         [expr {[llength $with] - [llength $without]}] \
-        [lsearch -all -inline -regexp $with {^XS[123]_}]
-} -result {{XS1_0 XS2_0 XS3_0} 3 {{XS1_0 X VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1}\
-    {XS2_0 X A VSS VSS sg13_hv_nmos w=10u l=1u ng=1} {XS3_0 PG X VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1}}}
+        [lsearch -all -inline -regexp $with {^XS[1-4]_}]
+} -result {{XS1_0 XS2_0 XS3_0 XS4_0} 4 {{XS1_0 X VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1}\
+    {XS2_0 X A VSS VSS sg13_hv_nmos w=10u l=1u ng=1} {XS3_0 PG X VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1}\
+    {XS4_0 PC X VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1}}}
 
-test startup-rewrite-no-leg {a netlist with no PMOS leg on PG is refused} -body {
+test startup-rewrite-no-leg {a netlist with no PMOS on PG is refused} -body {
     failure {rewrite startup_no_leg.spice}
-} -result {{CABIN STARTUP} {no PMOS leg device has its gate on PG}}
+} -result {{CABIN STARTUP} {no PMOS has its gate on PG}}
 
-test startup-rewrite-no-p0 {a netlist whose P0 is not on PG is refused} -body {
-    set text [string map {{XP0_0 PG PG} {XP0_0 PG PB} {XP0_1 PG PG} {XP0_1 PG PB}} \
-        [cabin::slurp tests/cases/startup_plain.spice]]
+test startup-rewrite-nmos {an NMOS gated by PG is refused, since the loop would stay closed} -body {
+    set text [string map {{XNK_0 NCAS NCAS} {XNK_0 NCAS PG}} [cabin::slurp tests/cases/startup_folded.spice]]
     failure {cabin::startup::open_loop $text}
-} -result {{CABIN STARTUP} {no P0 unit has its gate on PG}}
+} -result {{CABIN STARTUP} {NMOS XNK_0 has its gate on PG, so the loop would stay closed through it}}
 
-test startup-rewrite-no-s3 {removing a start-up device that is not there is refused} -body {
-    set text [string map {XS3_0 XN3_0} [cabin::slurp tests/cases/startup_plain.spice]]
-    list [dict get [cabin::startup::open_loop $text 1] moved] \
+test startup-rewrite-no-s4 {removing a start-up device that is not there is refused} -body {
+    set text [string map {XS4_0 XN4_0} [cabin::slurp tests/cases/startup_folded.spice]]
+    list [llength [dict get [cabin::startup::open_loop $text 1] moved]] \
         [failure {cabin::startup::open_loop $text 0}]
-} -result {{XP1_0 XP1_1 XP2_0 XP3_0 XP4_0} {{CABIN STARTUP} {no S3 in the netlist to remove}}}
+} -result {7 {{CABIN STARTUP} {no S4 in the netlist to remove}}}
+
+test startup-rewrite-no-sense {a netlist without leg C's first unit is refused} -body {
+    set text [string map {XP3_0 XP7_0} [cabin::slurp tests/cases/startup_folded.spice]]
+    failure {cabin::startup::open_loop $text}
+} -result {{CABIN STARTUP} {no XP3_0 to sense the leg current in}}
 
 test startup-rewrite-net-taken {a netlist that already has a net DRIVE is refused} -body {
-    set text [string map {{XS1_0 X } {XS1_0 DRIVE }} [cabin::slurp tests/cases/startup_plain.spice]]
+    set text [string map {{XS1_0 X } {XS1_0 DRIVE }} [cabin::slurp tests/cases/startup_folded.spice]]
     failure {cabin::startup::open_loop $text}
 } -result {{CABIN STARTUP} {net DRIVE is already used in the netlist}}
 
@@ -248,11 +245,9 @@ proc write_tables {dir} {
 set tables_dir [makeDirectory tables $scratch]
 write_tables $tables_dir
 set tables [cabin::mos::tables $tables_dir]
-set design {mirror {p0_units 2} sizing {overshoot_band_factor 2.376 overshoot_band_temp_c 50
-    overshoot_factor 1.905 overshoot_temp_c 125}}
-set units {ff {27 2e-6 50 2.5e-6 125 4e-6} ss {-40 2e-6}}
+set units {ff {125 4e-6}}
 set lowest {v 0.55 process ff temp 125}
-set base [cabin::startup::size $tables $design $units $lowest]
+set base [cabin::startup::size $tables $units $lowest]
 set sizes [dict filter $base key pullup sense pulldown]
 
 proc passes {rules name} {
@@ -262,13 +257,12 @@ proc passes {rules name} {
 }
 
 proc rules_with {args} {
-    set values [dict create units $::units lowest $::lowest separatrix "" sizes $::sizes \
-        design $::design]
+    set values [dict create units $::units lowest $::lowest separatrix "" sizes $::sizes]
     foreach {key value} $args {
         dict set values $key $value
     }
     dict with values {
-        return [cabin::startup::check $::tables $design $units $lowest $separatrix $sizes]
+        return [cabin::startup::check $::tables $units $lowest $separatrix $sizes]
     }
 }
 
@@ -279,12 +273,11 @@ proc current_of {part process temp vds vgs} {
 test startup-size-base {each device at the longest table length and the narrowest width on the grid} -body {
     list [dict get $base pullup] [dict get $base sense] [dict get $base pulldown]
 } -result {{device sg13_hv_pmos w_um 0.3 l_um 32} {device sg13_hv_nmos w_um 13.55 l_um 32}\
-    {device sg13_hv_nmos w_um 0.55 l_um 32}}
+    {device sg13_hv_nmos w_um 0.3 l_um 32}}
 
 test startup-size-lines {every rule is printed with its figure} -body {
     lmap line [dict get $base lines] {lindex [split $line :] 0}
-} -result {pullup_current sense_hold sense_trip pulldown_overshoot pulldown_overshoot\
-    pulldown_overshoot pulldown_start pulldown_leakage}
+} -result {pullup_current sense_hold sense_trip pulldown_start pulldown_leakage}
 
 test startup-size-narrow {the narrowest width that holds X: 13.50 um at 32 um would not} -body {
     set sense [dict get $sizes sense]
@@ -329,28 +322,40 @@ test startup-rule-trip-floor {a trip point below the table fails against any sep
         [passes [rules_with sizes $strong] sense_trip]
 } -result {0 1}
 
-test startup-rule-overshoot {S3 at the overshoot bound passes at each temperature, just above fails} -body {
-    set results {}
-    foreach {temp factor} {27 2.376 50 2.376 125 1.905} {
-        set value [current_of pulldown ff $temp 3.6 3.6]
-        foreach scale {1.000001 0.999999} {
-            set trial [dict replace $units ff [dict replace [dict get $units ff] $temp \
-                [expr {$value / (($factor - 1) * 2) * $scale}]]]
-            lappend results [passes [rules_with units $trial] pulldown_overshoot]
-        }
-    }
-    set results
-} -result {{1 1 1} {0 1 1} {1 1 1} {1 0 1} {1 1 1} {1 1 0}}
+# X at the hold ratio's bound, -kT/q ln(1 - 1/10) at 125 C
+proc leakage_per_um {} {
+    set x [expr {-8.617333e-5 * 398.15 * log(0.9)}]
+    cabin::startup::off_current [dict get $::tables sg13_hv_nmos ff] 32 125 3.6 $x 1.0
+}
 
-test startup-rule-start {S3 at 10 % of P0's current at slow_cold passes, just short of it fails} -body {
-    set value [current_of pulldown ss -40 1.2 2.4]
+test startup-off-current {below the table, ID falls at the table's gm/ID from its lowest VGS} -body {
+    set table [dict get $tables sg13_hv_nmos ff]
+    set low [cabin::startup::current $table 32 125 2.0 0.3 1.0]
+    set gm_id [dict get [cabin::mos::at_vgs $table 32 125 2.0 0.3] gm_id]
+    list [near [cabin::startup::off_current $table 32 125 2.0 0.2 1.0] \
+            [expr {$low * exp(-0.1 * $gm_id)}] 1e-24] \
+        [near [cabin::startup::off_current $table 32 125 2.0 0.3 1.0] $low 1e-24] \
+        [failure {cabin::startup::off_current $table 32 125 2.0 0.31 1.0}] \
+        [lindex [failure {cabin::startup::off_current $table 10 125 2.0 0.0 1.0}] 0]
+} -match glob -result {1 1 {{CABIN STARTUP} {*: VGS 0.31 V is above the table's lowest, 0.3 V}} {CABIN STARTUP}}
+
+test startup-rule-leakage {S3 just under 0.3 nA into PG passes, just past it fails} -body {
     set results {}
     foreach scale {0.999999 1.000001} {
-        set trial [dict replace $units ss [dict create -40 [expr {$value / 0.2 * $scale}]]]
-        lappend results [passes [rules_with units $trial] pulldown_start]
+        set width [expr {0.3e-9 / [leakage_per_um] * $scale}]
+        set trial [dict replace $sizes pulldown [dict replace [dict get $sizes pulldown] w_um $width]]
+        lappend results [passes [rules_with sizes $trial] pulldown_leakage]
     }
     set results
 } -result {1 0}
+
+test startup-rule-leakage-text {the leakage line gives the current and its cost in VREF, 0.14 mV a nA} -body {
+    set width [expr {0.25e-9 / [leakage_per_um]}]
+    set trial [dict replace $sizes pulldown [dict replace [dict get $sizes pulldown] w_um $width]]
+    set line [lsearch -inline [lmap entry [rules_with sizes $trial] {dict get $entry text}] pulldown_leakage*]
+    regexp {X at (\S+) mV and PG at 3.6 V: 250 pA, to stay below 300 pA, about (\S+) mV of VREF$} $line -> x vref
+    list $x $vref
+} -result {3.6 0.035}
 
 test startup-rule-start-pullup {S1 must hold X up against S2's current with A near VSS} -body {
     set leak [current_of sense ss -40 2.4 0.3]
@@ -401,19 +406,19 @@ test startup-size-shorter {a width limit below the 32 um device's width takes th
     set saved $cabin::startup::width_max
     set cabin::startup::width_max 13.5
     try {
-        dict get [cabin::startup::size $tables $design $units $lowest] sense
+        dict get [cabin::startup::size $tables $units $lowest] sense
     } finally {
         set cabin::startup::width_max $saved
     }
 } -result {device sg13_hv_nmos w_um 3.4 l_um 8}
 
 proc refusal {args} {
-    set values [dict create units $::units lowest $::lowest separatrix "" design $::design]
+    set values [dict create units $::units lowest $::lowest separatrix ""]
     foreach {key value} $args {
         dict set values $key $value
     }
     dict with values {
-        set result [failure {cabin::startup::size $::tables $design $units $lowest $separatrix}]
+        set result [failure {cabin::startup::size $::tables $units $lowest $separatrix}]
     }
     list [lindex $result 0] [lindex [split [lindex $result 1] \n] end]
 }
@@ -442,24 +447,27 @@ test startup-refuse-trip {a separatrix above every trip point is refused by name
     refusal separatrix 0.6
 } -result {{CABIN STARTUP} {start-up refused: no size of the tables up to 20.0 um wide meets sense_trip}}
 
-test startup-refuse-overshoot {an overshoot band too tight for the narrowest S3 is refused by name} -body {
-    refusal design [dict replace $design sizing [dict replace [dict get $design sizing] \
-        overshoot_band_factor 1.1]]
-} -result {{CABIN STARTUP} {start-up refused: no size of the tables up to 20.0 um wide meets pulldown_overshoot}}
+test startup-refuse-leakage {a leakage limit below the weakest S3 is refused by name} -body {
+    set saved $cabin::startup::leakage_max
+    set cabin::startup::leakage_max 1e-18
+    try {
+        refusal
+    } finally {
+        set cabin::startup::leakage_max $saved
+    }
+} -result {{CABIN STARTUP} {start-up refused: no size of the tables up to 20.0 um wide meets pulldown_leakage}}
 
-test startup-refuse-start {a start current beyond any S3 of the width limit is refused by name} -body {
-    refusal units [dict replace $units ss {-40 1e-3}]
-} -result {{CABIN STARTUP} {start-up refused: no size of the tables up to 20.0 um wide meets pulldown_start}}
+test startup-input-missing {a missing unit current, V(A), its corner or table fails} -body {
+    set other [dict replace $sizes pulldown {device sg13_lv_nmos w_um 0.3 l_um 32}]
+    list [failure {cabin::startup::size $tables [dict remove $units ff] $lowest}] \
+        [failure {cabin::startup::size $tables $units {process ff temp 125}}] \
+        [failure {cabin::startup::check $tables $units {v 0.55 process ff} "" $sizes}] \
+        [failure {cabin::startup::check $tables $units $lowest "" $other}]
+} -result {{{CABIN STARTUP} {no leg unit current at ff, 125 C}}\
+    {{CABIN STARTUP} {lowest V(A): no v}} {{CABIN STARTUP} {lowest V(A): no temp}}\
+    {{CABIN STARTUP} {no table of sg13_lv_nmos at ss}}}
 
-test startup-input-missing {a missing unit current, design figure or V(A) fails} -body {
-    list [failure {cabin::startup::size $tables $design [dict remove $units ss] $lowest}] \
-        [failure {cabin::startup::size $tables [dict remove $design sizing] $units $lowest}] \
-        [failure {cabin::startup::size $tables $design $units {process ff temp 125}}]
-} -result {{{CABIN STARTUP} {no leg unit current at ss, -40 C}}\
-    {{CABIN STARTUP} {design: sizing.overshoot_band_factor: missing}}\
-    {{CABIN STARTUP} {lowest V(A): no v}}}
-
-test startup-input-garbled {a garbled unit current, design figure or table fails} -body {
+test startup-input-garbled {a garbled unit current, V(A) or table fails} -body {
     set broken [makeDirectory broken $scratch]
     foreach name [glob -tails -directory $tables_dir *.csv] {
         file copy -force [file join $tables_dir $name] $broken
@@ -468,16 +476,15 @@ test startup-input-garbled {a garbled unit current, design figure or table fails
     set lines [split [cabin::slurp $path] \n]
     lset lines 5 [string map {, ,x} [lindex $lines 5]]
     makeFile [join $lines \n] mos_sg13_hv_nmos_ss.csv $broken
-    list [failure {cabin::startup::size $tables $design [dict replace $units ss {-40 2uA}] $lowest}] \
-        [failure {cabin::startup::size $tables [dict replace $design mirror {p0_units two}] \
-            $units $lowest}] \
+    list [failure {cabin::startup::size $tables [dict replace $units ff {125 4uA}] $lowest}] \
+        [failure {cabin::startup::size $tables $units {v 0.55V process ff temp 125}}] \
         [lindex [failure {cabin::mos::tables $broken}] 0]
-} -result {{{CABIN STARTUP} {leg unit current at ss, -40 C is '2uA', not a positive number}}\
-    {{CABIN STARTUP} {design: mirror.p0_units: 'two' is not a number}} {CABIN MOS}}
+} -result {{{CABIN STARTUP} {leg unit current at ff, 125 C is '4uA', not a positive number}}\
+    {{CABIN STARTUP} {lowest V(A): '0.55V' is not a number}} {CABIN MOS}}
 
-# One study on the committed schematic at tt
+# One study on the folded-cascode schematic at tt
 
-set study [cabin::startup::study -netlist cells/bandgap.spice -corners tt -out $scratch \
+set study [cabin::startup::study -design tests/cases/bandgap.folded.json -corners tt -out $scratch \
     -root $scratch -name startup_test]
 puts [cabin::startup::study_text $study]
 

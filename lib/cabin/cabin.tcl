@@ -55,7 +55,7 @@ proc cabin::options {command argv defaults} {
 proc cabin::usage {} {
     return "usage: cabin spec FILE | cabin characterise ... | cabin fit ... | cabin predict ...\
         | cabin size ... | cabin proof ... | cabin report ... | cabin matching ... | cabin netlist ...\
-        | cabin layout ... | cabin equilibria ... | cabin amplifier ... | cabin guard ..."
+        | cabin layout ... | cabin equilibria ... | cabin guard ..."
 }
 
 proc cabin::dispatch {argv} {
@@ -67,7 +67,7 @@ proc cabin::dispatch {argv} {
             }
             puts [spec::json [spec::read [lindex $argv 0]]]
         }
-        characterise - fit - predict - size - proof - report - matching - netlist - layout - amplifier - guard {
+        characterise - fit - predict - size - proof - report - matching - netlist - layout - guard {
             if {[info commands ::cabin::${command}::main] eq ""} {
                 error "$command: not built"
             }

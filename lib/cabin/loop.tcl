@@ -1,7 +1,7 @@
-# Loop gain of the core, broken at the gates of the second stage
+# Loop gain of the core, broken at the mirror gates on PG
 
 namespace eval cabin::loop {
-    # Net that the second-stage gates move to
+    # Net that the mirror gates move to
     variable gate loop_gate
 
     # Top-level nets of the deck for the cell's ports
@@ -56,9 +56,9 @@ proc cabin::loop::instance {line} {
     return [list [lrange $terms 0 end-1] [lindex $terms end]]
 }
 
-# The cell with the gate of every NMOS on O1 moved to a new net. Returns a dict: text (the
-# netlist), ports (of the rewritten cell, the driving O1 net and the new gate net last), drive
-# (that O1 net) and units (the instances moved).
+# The cell with the gate of every MOS on PG moved to a new net. Returns a dict: text (the
+# netlist), ports (of the rewritten cell, the driving PG net and the new gate net last), drive
+# (that PG net) and units (the instances moved).
 proc cabin::loop::break_loop {text cell} {
     variable gate
     set lines [logical_lines $text]
@@ -91,7 +91,7 @@ proc cabin::loop::break_loop {text cell} {
         fail "the cell already has a net $gate"
     }
 
-    # Second-stage units
+    # Mirror units on PG
     set units {}
     set drive ""
     for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
@@ -104,31 +104,40 @@ proc cabin::loop::break_loop {text cell} {
         if {[lsearch -exact [string tolower $nodes] $gate] >= 0} {
             fail "the cell already has a net $gate"
         }
-        if {![string match -nocase *nmos* $model]} {
+        set pmos [string match -nocase *pmos* $model]
+        if {!$pmos && ![string match -nocase *nmos* $model]} {
             continue
         }
         if {[llength $nodes] != 4} {
-            fail "cannot read the NMOS line '$line'"
+            fail "cannot read the MOS line '$line'"
         }
         lassign $nodes drain control source
-        if {![on $control o1]} {
+        if {![on $control pg]} {
             continue
         }
-        if {![on $drain pg] && ![on $source pg]} {
-            fail "NMOS [lindex $line 0] has its gate on O1 but no terminal on PG"
+
+        # Every device gated by PG must be a mirror unit, a PMOS from VDD. Anything else means a
+        # circuit that this break was not written for, so it is refused rather than moved.
+        # Extraction may swap drain and source.
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {!$pmos} {
+            fail "NMOS $name has its gate on PG, so the break would leave a path around it"
+        }
+        if {![on $source vdd] && ![on $drain vdd]} {
+            fail "PMOS $name has its gate on PG but its source on $source, not on VDD"
         }
         if {$drive eq ""} {
             set drive $control
         }
-        set words [regexp -all -inline {\S+} $line]
         lset lines $index [join [lreplace $words 2 2 $gate]]
-        lappend units [lindex $words 0]
+        lappend units $name
     }
     if {[llength $units] == 0} {
-        fail "no NMOS of $cell has its gate on net O1"
+        fail "no MOS of $cell has its gate on net PG"
     }
 
-    # The driving piece of O1 and the new net become ports, so that the deck can reach them
+    # The driving piece of PG and the new net become ports, so that the deck can reach them
     set words [regexp -all -inline {\S+} [lindex $lines $first]]
     set after [expr {1 + [llength $ports]}]
     lset lines $first [join [linsert $words [expr {$after + 1}] $drive $gate]]
@@ -156,20 +165,20 @@ proc cabin::loop::bench {header cells cell nodes title} {
 }
 
 # The broken loop: an AC run with the series voltage source at 1 V, then one with the shunt
-# current source at 1 A into O1, at the same point. PORTS end with the O1 net and the gate net.
+# current source at 1 A into PG, at the same point. PORTS end with the PG net and the gate net.
 proc cabin::loop::loop_deck {header cells cell ports} {
     variable gate
     variable sweep
-    set nodes [concat [nodes [lrange $ports 0 end-2]] o1 $gate]
+    set nodes [concat [nodes [lrange $ports 0 end-2]] pg $gate]
     set deck [bench $header $cells $cell $nodes \
-        "* bandgap loop gain: broken at the second-stage gates, series and shunt injection, 2 pF load"]
+        "* bandgap loop gain: broken at the mirror gates on PG, series and shunt injection, 2 pF load"]
 
-    # Tian et al., "Striving for small-signal stability": Tv = -v(o1)/v(gate) of the series run and
+    # Tian et al., "Striving for small-signal stability": Tv = -v(pg)/v(gate) of the series run and
     # Ti = -(1 + i)/i of the shunt run (i = i(vseries)) give T = (Tv Ti - 1)/(Tv + Ti + 2), which with
-    # v(gate) - v(o1) = 1 is (v(o1) - i)/(i - v(gate)), so the tiny gate current is never a divisor.
+    # v(gate) - v(pg) = 1 is (v(pg) - i)/(i - v(gate)), so the tiny gate current is never a divisor.
     append deck [join [list \
-        "Vseries $gate o1 dc 0 ac 1" \
-        "Ishunt 0 o1 dc 0 ac 0" \
+        "Vseries $gate pg dc 0 ac 1" \
+        "Ishunt 0 pg dc 0 ac 0" \
         "" \
         ".control" \
         "set num_threads=1" \
@@ -183,7 +192,7 @@ proc cabin::loop::loop_deck {header cells cell ports} {
         "alter @vseries\[acmag\]=0" \
         "alter @ishunt\[acmag\]=1" \
         "ac $sweep" \
-        "let return_ratio = (ac1.v(o1) - ac2.i(vseries)) / (ac2.i(vseries) - ac1.v($gate))" \
+        "let return_ratio = (ac1.v(pg) - ac2.i(vseries)) / (ac2.i(vseries) - ac1.v($gate))" \
         "wrdata loop_t.txt return_ratio" \
         ".endc" \
         ".end"] \n]\n
@@ -344,8 +353,10 @@ proc cabin::loop::main {argv} {
     foreach crossing [dict get $result crossings] {
         puts [format "# unity gain at %.4g Hz, phase margin %.2f degrees" {*}$crossing]
     }
-    puts [format "# broken at the gates of %s on %s, VREF %.6f V, %.2g V from the closed loop's" \
-        [join [dict get $broken units] ", "] [dict get $broken drive] $vref_broken \
+    set units [dict get $broken units]
+    puts [format "# broken at PG, driven from %s, with the gates of %d units moved: %s" \
+        [dict get $broken drive] [llength $units] [join $units ", "]]
+    puts [format "# VREF %.6f V with the loop broken, %.2g V from the closed loop's" $vref_broken \
         [expr {$vref_broken - $vref_closed}]]
     return 0
 }

@@ -10,11 +10,13 @@ namespace eval cabin::matching {
         mos      {process tt_mismatch res typ          cap typ hbt typ}
         resistor {process tt          res typ_mismatch cap typ hbt typ}
         all      {process tt_mismatch res typ_mismatch cap typ hbt typ_mismatch}
+        fast_hot {process ff_mismatch res bcs_mismatch cap bcs hbt bcs_mismatch temp 125 vdd 3.6}
     }
-    variable labels {hbt HBT mos MOS resistor resistors all "all together"}
+    variable labels {hbt HBT mos MOS resistor resistors all "all together" fast_hot "all, fast_hot"}
 
-    # Sizing key of each group's term; the MOS term is what the budget leaves, not a prediction
-    variable terms {hbt hbt_sigma_mv mos mos_sigma_allowed_mv resistor resistor_sigma_mv}
+    # Sizing key of each group's term: the HBT and resistor terms and the amplifier sizing's
+    # MOS terms by hand
+    variable terms {hbt {hbt_sigma_mv} mos {amplifier terms_mv mos} resistor {resistor_sigma_mv}}
 
     variable temp_c 27
     variable vdd_v 3.3
@@ -31,15 +33,16 @@ proc cabin::matching::read_terms {path} {
     set design [cabin::netlist::read_design $path]
     set result {}
     dict for {group key} $terms {
-        if {![dict exists $design sizing $key]} {
-            fail "$path: no sizing.$key; cabin size writes it"
+        set name [join [concat sizing $key] .]
+        if {![dict exists $design sizing {*}$key]} {
+            fail "$path: no $name; cabin size writes it"
         }
-        set value [cabin::number [dict get $design sizing $key]]
+        set value [cabin::number [dict get $design sizing {*}$key]]
         if {$value eq "" || $value < 0} {
-            fail "$path: sizing.$key is not a sigma in mV ([dict get $design sizing $key])"
+            fail "$path: $name is not a sigma in mV ([dict get $design sizing {*}$key])"
         }
-        if {$group ne "mos" && !($value > 0)} {
-            fail "$path: sizing.$key is zero"
+        if {!($value > 0)} {
+            fail "$path: $name is zero"
         }
         dict set result $group $value
     }
@@ -70,7 +73,7 @@ proc cabin::matching::deck {group seed netlist body} {
     variable groups
     variable temp_c
     variable vdd_v
-    set corner [dict merge [dict get $groups $group] [dict create temp $temp_c vdd $vdd_v]]
+    set corner [dict merge [dict create temp $temp_c vdd $vdd_v] [dict get $groups $group]]
     return [cabin::ngspice::deck $corner $netlist $body \
         "* mc bench on [file tail $netlist], $group mismatch, seed $seed" $seed]
 }
@@ -180,11 +183,14 @@ proc cabin::matching::run {args} {
         if {$group eq "all"} {
             lassign [quadrature [lmap term [dict values $predicted] {list $term 0}]] budget
             dict set row term_mv $budget
-            dict set row term allowed
+            dict set row term predicted
             set together [dict get $row sigma_mv]
+        } elseif {$group eq "fast_hot"} {
+            dict set row term_mv 0
+            dict set row term "none"
         } else {
             dict set row term_mv [dict get $predicted $group]
-            dict set row term [expr {$group eq "mos" ? "allowed" : "predicted"}]
+            dict set row term predicted
             lappend pairs [list [dict get $row sigma_mv] [dict get $row stderr_mv]]
         }
         if {[dict get $row term_mv] > 0} {
@@ -227,8 +233,8 @@ proc cabin::matching::text {result} {
     lappend lines [format "  HBT, MOS and resistors in quadrature %.3f mV (%.3f mV) against %.3f mV (%.3f mV)\
         all together, ratio %.2f" [dict get $result quadrature_mv] [dict get $result quadrature_stderr_mv] \
         [dict get $all sigma_mv] [dict get $all stderr_mv] [dict get $result all_to_quadrature]]
-    lappend lines "  The tool does not predict the MOS term yet. Its figure is what the sizing allows the MOS"
-    lappend lines "  devices after the HBT and resistor terms, and the all-together term includes it."
+    lappend lines "  The MOS term is the amplifier sizing's, by hand from our Pelgrom constants. The fast_hot row"
+    lappend lines "  runs every group's mismatch at ff, bcs, 125 C and 3.6 V, and has no term of its own."
     return [join $lines \n]
 }
 

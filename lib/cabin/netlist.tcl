@@ -75,35 +75,47 @@ proc cabin::netlist::sized {design path models} {
     }
 }
 
-# A design with a cascode section has the cascoded mirror, its bias branch and the start-up that
-# senses VREF. Without one it is the first block's netlist: a simple mirror and a start-up that
-# senses node A.
+# A design names the devices of every role. The legs, the amplifier's tail and both bias
+# branches hang on PG, which the folded cascode drives directly.
 proc cabin::netlist::check {design} {
-    set required {
+    set counts {
         {hbt N} {hbt K} {hbt M1} {hbt M3} {resistor r1_units} {resistor r2_units}
-        {mirror p0_units} {mirror tail_units} {pair units} {load units} {second units}
-        {mirror fingers} {pair fingers} {load fingers} {second fingers}
+        {mirror tail_units} {mirror bias_units} {pair units} {sink units}
     }
-    set optional {{startup pullup fingers} {startup sense fingers} {startup pulldown fingers} {startup charge fingers}}
     if {[dict exists $design bypass]} {
-        lappend required {bypass tap_units} {bypass count}
+        lappend counts {bypass tap_units} {bypass count}
     }
-    set cascoded [dict exists $design cascode]
-    if {$cascoded} {
-        lappend required {cascode fingers}
-        lappend optional {bias sink fingers}
-    }
-    foreach path [concat $required $optional] {
+    foreach path $counts {
         if {![dict exists $design {*}$path]} {
-            if {$path in $optional} {
-                continue
-            }
             error "design: [join $path .]: missing" {} {CABIN DESIGN}
         }
         set value [dict get $design {*}$path]
         if {![string is integer -strict $value] || $value < 1} {
             error "design: [join $path .]: must be a whole count of at least 1, not '$value'" {} {CABIN DESIGN}
         }
+    }
+    foreach {path models} {
+        mirror sg13_hv_pmos cascode sg13_hv_pmos pair sg13_hv_pmos load sg13_hv_pmos
+        load_cascode sg13_hv_pmos sink sg13_hv_nmos fold sg13_hv_nmos
+        {bias pc} sg13_hv_pmos {bias ncas} sg13_hv_nmos
+        {startup pullup} sg13_hv_pmos {startup sense} sg13_hv_nmos {startup pulldown} sg13_hv_nmos
+    } {
+        sized $design $path $models
+        if {[dict exists $design {*}$path fingers]} {
+            set value [dict get $design {*}$path fingers]
+            if {![string is integer -strict $value] || $value < 1} {
+                error "design: [join $path .].fingers: must be a whole count of at least 1, not '$value'" \
+                    {} {CABIN DESIGN}
+            }
+        }
+    }
+    set body [expr {[dict exists $design pair body] ? [dict get $design pair body] : ""}]
+    if {$body ni {TAIL VDD}} {
+        error "design: pair.body: '$body' is neither TAIL nor VDD" {} {CABIN DESIGN}
+    }
+    set input [expr {[dict exists $design pair diode_input] ? [dict get $design pair diode_input] : ""}]
+    if {$input ni {A B}} {
+        error "design: pair.diode_input: '$input' is neither A nor B" {} {CABIN DESIGN}
     }
     if {[dict exists $design bypass]} {
         set tap [dict get $design bypass tap_units]
@@ -126,30 +138,13 @@ proc cabin::netlist::check {design} {
         }
     }
 
-    # cascodes and their bias
-    if {$cascoded} {
-        sized $design cascode sg13_hv_pmos
-        sized $design {bias sink} sg13_hv_nmos
-        sized $design {startup charge} sg13_hv_nmos
-        if {![dict exists $design cascode tail_units]} {
-            error "design: cascode.tail_units: missing" {} {CABIN DESIGN}
-        }
-        set tail [dict get $design cascode tail_units]
-        set units [dict get $design mirror tail_units]
-        if {![string is integer -strict $tail] || ($tail != 0 && $tail != $units)} {
-            error "design: cascode.tail_units: must be 0 or the tail's $units units, not '$tail'" {} {CABIN DESIGN}
-        }
-    } elseif {[dict exists $design bias]} {
-        error "design: bias: there is no cascode section for it to bias" {} {CABIN DESIGN}
-    }
-
     # compensation
     if {![dict exists $design compensation] || [dict size [dict get $design compensation]] == 0} {
-        error "design: compensation: needs at least one of output, supply and miller" {} {CABIN DESIGN}
+        error "design: compensation: needs the supply capacitor" {} {CABIN DESIGN}
     }
     foreach key [dict keys [dict get $design compensation]] {
-        if {$key ni {output supply miller}} {
-            error "design: compensation.$key: unknown, only output, supply and miller are built" {} {CABIN DESIGN}
+        if {$key ne "supply"} {
+            error "design: compensation.$key: unknown, only supply (VDD to PG) is built" {} {CABIN DESIGN}
         }
         sized $design [list compensation $key] cap_cmim
     }
@@ -163,49 +158,31 @@ proc cabin::netlist::bandgap {design} {
     set m3 [dict get $hbt M3]
     set k [dict get $hbt K]
     set mirror [dict get $design mirror]
+    set cascode [dict get $design cascode]
     set resistor [dict get $design resistor]
     set startup [dict get $design startup]
+    set tail [dict get $mirror tail_units]
+    set bias [dict get $mirror bias_units]
 
     set out {}
     lappend out "* bandgap: generated by bin/cabin netlist from the design JSON, do not edit"
     lappend out ".subckt bandgap VDD VSS VREF"
 
-    lappend out "* mirror legs"
-    set p0 [dict get $mirror p0_units]
-    set tail [dict get $mirror tail_units]
-    if {[dict exists $design cascode]} {
-        set cascode [dict get $design cascode]
-        # P0 stays a plain diode, so its VSD is VSG; PB, a copy of a mirror unit, sets the legs' VSD
-        # to the same VSG under their cascodes
-        mos out P0 $p0 PG PG VDD VDD $mirror
-        mos out P1 $k HA PG VDD VDD $mirror
-        mos out P1C $k A PC HA VDD $cascode
-        mos out P2 1 HB PG VDD VDD $mirror
-        mos out P2C 1 B PC HB VDD $cascode
-        mos out P3 1 HC PG VDD VDD $mirror
-        mos out P3C 1 VREF PC HC VDD $cascode
-        if {[dict get $cascode tail_units] > 0} {
-            mos out P4 $tail HT PG VDD VDD $mirror
-            mos out P4C $tail TAIL PC HT VDD $cascode
-        } else {
-            mos out P4 $tail TAIL PG VDD VDD $mirror
-        }
-
-        # one unit current of its own leg, so the bias stays off the amplifier's nodes
-        lappend out "* cascode bias"
-        mos out P5 1 NS PG VDD VDD $mirror
-        mos out N5 1 NS NS VSS VSS [dict get $design bias sink]
-        mos out NC 1 PC NS VSS VSS [dict get $design bias sink]
-        # PD repeats a cascode unit with its body on VDD, so the cascodes' body effect drops out
-        mos out PB 1 PM PM VDD VDD $mirror
-        mos out PD 1 PC PC PM VDD $cascode
-    } else {
-        mos out P0 $p0 PG PG VDD VDD $mirror
-        mos out P1 $k A PG VDD VDD $mirror
-        mos out P2 1 B PG VDD VDD $mirror
-        mos out P3 1 VREF PG VDD VDD $mirror
-        mos out P4 $tail TAIL PG VDD VDD $mirror
+    lappend out "* mirror legs and tail"
+    foreach {name units head drain} [list P1 $k HA A P2 1 HB B P3 1 HC VREF P4 $tail HT TAIL] {
+        mos out $name $units $head PG VDD VDD $mirror
+        mos out ${name}C $units $drain PC $head VDD $cascode
     }
+
+    # P5 feeds the sinks' diode N5 and P6 the folding cascodes' diode NK; NC, a copy of N5,
+    # draws the leg cascodes' bias through the diode PD
+    lappend out "* bias"
+    mos out P5 $bias NS PG VDD VDD $mirror
+    mos out N5 $bias NS NS VSS VSS [dict get $design sink]
+    mos out P6 $bias NCAS PG VDD VDD $mirror
+    mos out NK 1 NCAS NCAS VSS VSS [dict get $design bias ncas]
+    mos out NC $bias PC NS VSS VSS [dict get $design sink]
+    mos out PD 1 PC PC VDD VDD [dict get $design bias pc]
 
     lappend out "* core"
     hbt out Q1 $m1 A
@@ -232,37 +209,39 @@ proc cabin::netlist::bandgap {design} {
         }
     }
 
-    lappend out "* error amplifier"
-    set pairs [dict get $design pair units]
-    mos out MA $pairs D1 A TAIL VDD [dict get $design pair]
-    mos out MB $pairs O1 B TAIL VDD [dict get $design pair]
-    set loads [dict get $design load units]
-    mos out NA $loads D1 D1 VSS VSS [dict get $design load]
-    mos out NB $loads O1 D1 VSS VSS [dict get $design load]
-    mos out N2 [dict get $design second units] PG O1 VSS VSS [dict get $design second]
+    # The input on the load's diode side (FA) is the one whose rise must lift PG, which the
+    # sizing derives from the core (cabin::amplifier::sign)
+    lappend out "* folded-cascode error amplifier"
+    set pair [dict get $design pair]
+    set body [dict get $pair body]
+    set pairs [dict get $pair units]
+    if {[dict get $pair diode_input] eq "B"} {
+        mos out MB $pairs FA B TAIL $body $pair
+        mos out MA $pairs FB A TAIL $body $pair
+    } else {
+        mos out MA $pairs FA A TAIL $body $pair
+        mos out MB $pairs FB B TAIL $body $pair
+    }
+    set sinks [dict get $design sink units]
+    mos out NFA $sinks FA NS VSS VSS [dict get $design sink]
+    mos out NFB $sinks FB NS VSS VSS [dict get $design sink]
+    mos out NCA 1 XA NCAS FA VSS [dict get $design fold]
+    mos out NCB 1 PG NCAS FB VSS [dict get $design fold]
+    mos out LA 1 LHA XA VDD VDD [dict get $design load]
+    mos out LAC 1 XA PC LHA VDD [dict get $design load_cascode]
+    mos out LB 1 LHB XA VDD VDD [dict get $design load]
+    mos out LBC 1 PG PC LHB VDD [dict get $design load_cascode]
 
-    # With the cascoded mirror the start-up senses VREF, which stays near 0.1 V in the
-    # zero-current state, rather than node A, whose VBE is high at a few percent of the leg
-    # current in the cold. It pulls PG and PC down and charges O1, so the large capacitor there
-    # does not hold N2 off.
+    # S2 holds X low once node A carries current; in the zero-current state S1 lifts X and
+    # S3 and S4 pull PG and the cascode line down
     lappend out "* start-up"
     mos out S1 1 X VSS VDD VDD [dict get $startup pullup]
-    if {[dict exists $design cascode]} {
-        mos out S2 1 X VREF VSS VSS [dict get $startup sense]
-        mos out S3 1 PG X VSS VSS [dict get $startup pulldown]
-        mos out S4 1 PC X VSS VSS [dict get $startup pulldown]
-        mos out S7 1 VDD X O1 VSS [dict get $startup charge]
-    } else {
-        mos out S2 1 X A VSS VSS [dict get $startup sense]
-        mos out S3 1 PG X VSS VSS [dict get $startup pulldown]
-    }
+    mos out S2 1 X A VSS VSS [dict get $startup sense]
+    mos out S3 1 PG X VSS VSS [dict get $startup pulldown]
+    mos out S4 1 PC X VSS VSS [dict get $startup pulldown]
 
     lappend out "* compensation"
-    foreach {key name plus minus} {miller CM O1 PG supply CS VDD PG output CO O1 VSS} {
-        if {[dict exists $design compensation $key]} {
-            cap out $name $plus $minus [dict get $design compensation $key]
-        }
-    }
+    cap out CS VDD PG [dict get $design compensation supply]
 
     lappend out ".ends bandgap"
     return [join $out \n]\n

@@ -50,7 +50,7 @@ namespace eval cabin::size {
     variable guard_ppm 2.5
 
     # Keys of the design file whose values are text or arrays of numbers
-    variable text_keys {about device overshoot_corner overshoot_band_corner loop_gain_least_at}
+    variable text_keys {about device overshoot_corner overshoot_band_corner loop_gain_least_at at diode_input body}
     variable array_keys {offset residual}
 
     # Start-up: leg C may overshoot while I x R2 stays below this (DR11)
@@ -558,7 +558,9 @@ proc cabin::size::schematic {design corners temps root} {
     } \n]
     set low [lindex $temps 0]
     set high [lindex $temps end]
-    append body "\ndc temp $low $high 1\nlet offset = v(xdut.a) - v(xdut.b)\nwrdata schematic.txt offset v(vref)\n.endc\n.end\n"
+    # Swept down from the hot end: with the folded cascode the upward sweep at crossing_falling
+    # lost convergence partway and needed the transient fallback, the downward one did not
+    append body "\ndc temp $high $low -1\nlet offset = v(xdut.a) - v(xdut.b)\nwrdata schematic.txt offset v(vref)\n.endc\n.end\n"
     set jobs {}
     dict for {name corner} $corners {
         lappend jobs [list size_schematic_$name [cabin::ngspice::deck $corner $cells $body \
@@ -568,7 +570,7 @@ proc cabin::size::schematic {design corners temps root} {
     set result {}
     dict for {name corner} $corners {
         set path [file join [cabin::ngspice::folder size_schematic_$name $root] schematic.txt]
-        set rows [cabin::characterise::read_plain $path 3]
+        set rows [lsort -real -index 0 [cabin::characterise::read_plain $path 3]]
         if {[llength $rows] != $high - $low + 1} {
             fail "$path: [llength $rows] rows, expected [expr {$high - $low + 1}]"
         }
@@ -793,7 +795,7 @@ proc cabin::size::run {options} {
         dict set corners $name $corner
     }
     set typical [typical $corners]
-    set base [cabin::netlist::read_design [dict get $options -amplifier]]
+    set base [dict filter [cabin::netlist::read_design [dict get $options -startup]] key startup]
 
     # array and resistor unit
     set array [array $char $spec]
@@ -816,6 +818,19 @@ proc cabin::size::run {options} {
     set limit [dict get $spec limits tc_ppm]
     lassign [pass $char $design $corners $temps {} $typical $r1_nominal $limit] candidates choice trial
     report_candidates "ideal amplifier" $candidates
+
+    # amplifier, mirror and bias by gm/ID on that core, with the MOS share of the matching budget
+    lassign [matching $char $array $unit $trial] gain hbt resistor mos point
+    set gains [dict create nvt [dict get $point nvt] vr2 [expr {$gain * [dict get $point dvbe]}] \
+        error_gain [error_gain $gain [dict get $point nvt] [dict get $point dvbe]]]
+    set amplifier [cabin::amplifier::size $char [dict get $options -char] $trial $corners $mos $gains]
+    set amplifier_report [dict get $amplifier report]
+    puts "amplifier sized by gm/ID on R2/R1 [counts_text $trial]:"
+    cabin::amplifier::print $amplifier_report [dict get $amplifier design]
+    dict for {key value} [dict get $amplifier design] {
+        dict set design $key $value
+        dict set trial $key $value
+    }
     set settled 0
     for {set round 1} {$round <= $passes} {incr round} {
         set simulated [schematic $trial $corners [temperatures $spec $reference 1] [dict get $options -root]]
@@ -838,18 +853,7 @@ proc cabin::size::run {options} {
     lassign [overshoot $char $design $cores $overshoot_vce_v $overshoot_band_c] least banded
 
     # matching at the chosen G
-    set point [core_point $char [dict get $array N] [dict get $array K] [dict get $array M1] \
-        [dict get $array M3] [expr {[dict get $array dvbe_v] / ([dict get $design resistor r1_units] * [dict get $unit r0_ohm])}]]
-    set gain [expr {double([dict get $design resistor r2_units]) / [dict get $design resistor r1_units]}]
-    set s [expr {[dict get $char fits matching vbe_sigma_v] * 1e3}]
-    set m1 [dict get $array M1]
-    set hbt [hbt_sigma $s $m1 [expr {[dict get $array N] * $m1}] [dict get $array M3] \
-        [error_gain $gain [dict get $point nvt] [dict get $point dvbe]]]
-    set vr2 [expr {$gain * [dict get $point dvbe]}]
-    set resistor [expr {1e3 * [resistor_sigma [dict get $unit sigma] [dict get $design resistor r1_units] \
-        [dict get $design resistor r2_units] $vr2 [dict get $point nvt]]}]
-    set mos [expr {sqrt(max(0.0, $sigma_design_mv ** 2 - $hbt ** 2 - $resistor ** 2))}]
-
+    lassign [matching $char $array $unit $design] gain hbt resistor mos point
     dict set design sizing [dict create \
         gain $gain ratio_error [expr {$gain / [dict get $choice gain] - 1}] \
         searched_gain [dict get $choice gain] searched_p [dict get $choice p] \
@@ -861,12 +865,30 @@ proc cabin::size::run {options} {
         overshoot_band_corner [lindex $banded 1] overshoot_band_temp_c [lindex $banded 2] \
         overshoot_vce_v $overshoot_vce_v]
     set hand [cabin::amplifier::hand $char [dict get $options -char] $design $corners]
-    puts [format "loop gain by hand from the gm/ID tables: %.1f dB at tt, 27 C; least %.1f dB at %s" \
+    puts [format "loop gain by hand on the final core: %.1f dB at tt, 27 C; least %.1f dB at %s" \
         [dict get $hand loop_gain_tt_db] [dict get $hand loop_gain_least_db] [dict get $hand loop_gain_least_at]]
-    dict set design sizing amplifier $hand
+    dict set design sizing amplifier [dict merge $amplifier_report $hand]
     dict set design prediction $rows
     dict set design corrections $offsets
     return $design
+}
+
+# Matching terms at the design's counts: G, the HBT and resistor terms in mV, what the design
+# target leaves to the MOS devices, and the core point at tt and 27 C
+proc cabin::size::matching {char array unit design} {
+    variable sigma_design_mv
+    set point [core_point $char [dict get $array N] [dict get $array K] [dict get $array M1] \
+        [dict get $array M3] [expr {[dict get $array dvbe_v] / ([dict get $design resistor r1_units] * [dict get $unit r0_ohm])}]]
+    set gain [expr {double([dict get $design resistor r2_units]) / [dict get $design resistor r1_units]}]
+    set s [expr {[dict get $char fits matching vbe_sigma_v] * 1e3}]
+    set m1 [dict get $array M1]
+    set hbt [hbt_sigma $s $m1 [expr {[dict get $array N] * $m1}] [dict get $array M3] \
+        [error_gain $gain [dict get $point nvt] [dict get $point dvbe]]]
+    set vr2 [expr {$gain * [dict get $point dvbe]}]
+    set resistor [expr {1e3 * [resistor_sigma [dict get $unit sigma] [dict get $design resistor r1_units] \
+        [dict get $design resistor r2_units] $vr2 [dict get $point nvt]]}]
+    set mos [expr {sqrt(max(0.0, $sigma_design_mv ** 2 - $hbt ** 2 - $resistor ** 2))}]
+    return [list $gain $hbt $resistor $mos $point]
 }
 
 proc cabin::size::counts_text {design} {
@@ -981,7 +1003,7 @@ proc cabin::size::main {argv} {
         -char [file join $::cabin::root build char] \
         -config signoff/bandgap.toml \
         -crossings spec/crossings.toml \
-        -amplifier [file join $::cabin::root spec amplifier.json] \
+        -startup [file join $::cabin::root spec startup.json] \
         -out [file join $::cabin::root build design bandgap.json] \
         -root $::cabin::root]]
     set design [run $options]

@@ -27,9 +27,9 @@ proc cabin::startup::fail {message} {
     throw {CABIN STARTUP} $message
 }
 
-# The bandgap cell with the gates of the PMOS legs on PG moved to a port of their own, and a
-# sense source in the source of one leg C unit. Without STARTUP, the start-up devices are left
-# out.
+# The bandgap cell with the gate of every PMOS on PG (the mirror units P1 to P6) moved to a port
+# of its own, and a sense source in the source of one leg C unit. PG is then the amplifier's
+# output alone. Without STARTUP, the start-up devices are left out.
 proc cabin::startup::open_loop {text {startup 1}} {
     variable cell
     variable drive
@@ -47,7 +47,6 @@ proc cabin::startup::open_loop {text {startup 1}} {
     set out {}
     set inside 0
     set found 0
-    set kept {}
     set moved {}
     set removed {}
     set sensed 0
@@ -76,11 +75,11 @@ proc cabin::startup::open_loop {text {startup 1}} {
             lappend removed $name
             continue
         }
-        if {[string match -nocase *pmos* $model] && [llength $nodes] == 4
-                && [string equal -nocase [lindex $nodes 1] PG]} {
-            if {[regexp {^XP0_\d+$} $name]} {
-                lappend kept $name
-            } else {
+        if {[llength $nodes] == 4 && [cabin::loop::on [lindex $nodes 1] pg]} {
+            if {[string match -nocase *nmos* $model]} {
+                fail "NMOS $name has its gate on PG, so the loop would stay closed through it"
+            }
+            if {[string match -nocase *pmos* $model]} {
                 lset fields 2 $drive
                 lappend moved $name
             }
@@ -102,23 +101,20 @@ proc cabin::startup::open_loop {text {startup 1}} {
     if {$inside} {
         fail "the bandgap cell has no .ends"
     }
-    if {[llength $kept] == 0} {
-        fail "no P0 unit has its gate on PG"
-    }
     if {[llength $moved] == 0} {
-        fail "no PMOS leg device has its gate on PG"
+        fail "no PMOS has its gate on PG"
     }
     if {!$sensed} {
         fail "no $sense_device to sense the leg current in"
     }
     if {!$startup} {
-        foreach device {S1 S2 S3} {
+        foreach device {S1 S2 S3 S4} {
             if {[lsearch -regexp $removed "^X${device}_\\d+\$"] < 0} {
                 fail "no $device in the netlist to remove"
             }
         }
     }
-    return [dict create netlist [join $out \n]\n kept $kept moved $moved removed $removed]
+    return [dict create netlist [join $out \n]\n moved $moved removed $removed]
 }
 
 # Driven voltages from VSS to VDD in equal steps of at most step_max
@@ -142,12 +138,13 @@ proc cabin::startup::points {vdd} {
 # tolerance, and without that fallback some points had no operating point at all (2.325 V at
 # slow_cold, with 100 or 10000 iterations and a voltage tolerance of 1 uV, 0.1 mV or 1 mV). A
 # shunt of 1e12 ohm from every node to VSS, the size of the gmin that ngspice already puts
-# across every junction, let every point converge. It moves V(PG) in that region (from 1.04 V
-# to 2.15 V at 2.2 V, slow_cold without start-up), because the region is decided by currents of
-# this size, so a crossing found there says as much about the shunt as about the core. The
-# sensed leg current carries the shunt of its own node, VDD / 1e12 (3 pA). At every crossing
-# found so far V(PG) moves by more than 1 V within one step, so the voltage tolerance of 1 mV
-# cannot move it.
+# across every junction, let every point converge. On the two-stage block it moved V(PG) in that
+# region (from 1.04 V to 2.15 V at 2.2 V, slow_cold without start-up), because the region is
+# decided by currents of this size, so a crossing found there says as much about the shunt as
+# about the core. The sensed leg current carries the shunt of its own node, VDD / 1e12 (3 pA).
+# On the folded-cascode schematic the slope of V(PG) at every crossing was either beyond 90 or
+# within 0.01 of zero (tt, slow_cold and fast_cold), so the voltage tolerance of 1 mV moves a
+# crossing by 1 mV at most.
 proc cabin::startup::body {vdd} {
     variable cell
     variable sense
@@ -221,9 +218,9 @@ proc cabin::startup::read_sweep {path vdd} {
     return $rows
 }
 
-# Equilibria as the sign changes of V(PG) - V(driven), each interpolated between the two points
-# around it. A point where the difference is exactly zero is skipped, so a touch that does
-# not cross counts nothing.
+# Equilibria as the sign changes of V(PG) - V(driven), where the amplifier's output meets the
+# gate line it would drive, each interpolated between the two points around it. A point where
+# the difference is exactly zero is skipped, so a touch that does not cross counts nothing.
 proc cabin::startup::crossings {rows} {
     set found {}
     set before ""
@@ -328,15 +325,14 @@ proc cabin::startup::study {args} {
         }
     }
     return [dict create source $source moved [dict get $variants with moved] \
-        kept [dict get $variants with kept] removed [dict get $variants without removed] rows $rows]
+        removed [dict get $variants without removed] rows $rows]
 }
 
 proc cabin::startup::study_text {study} {
     set lines {}
     lappend lines "loop-broken equilibria of [dict get $study source]"
     lappend lines "  driven: [join [dict get $study moved]]"
-    lappend lines "  kept on PG: [join [dict get $study kept]]; left out without start-up:\
-        [join [dict get $study removed]]"
+    lappend lines "  left out without start-up: [join [dict get $study removed]]"
     lappend lines [format "  %-10s %-8s %5s  %s" corner start-up count \
         "driven V, V(A), leg C unit, slope"]
     foreach row [dict get $study rows] {
@@ -394,12 +390,17 @@ namespace eval cabin::startup {
     variable width_step 0.05
 
     # Limits of the rules
-    variable start_share 0.1
     variable pullup_share 0.03
     variable hold_ratio 10.0
 
-    # S3's VDS while it starts the core at 2.7 V: PG has to come down to VDD - VSG(P0), about
-    # 1.6 V at slow_cold, and the table's next VDS below that is taken
+    # PG is the amplifier's high-impedance output, so S3's leakage into it shifts the loop like
+    # an offset. Each nA is that current over the pair's gm, times the offset gain of about 4.4,
+    # so about 0.14 mV of VREF.
+    variable leakage_max 0.3e-9
+    variable vref_per_amp 1.4e5
+
+    # S3's VDS while it starts the core at 2.7 V: PG has to come down to VDD - VSG of a mirror
+    # unit, about 1.6 V at slow_cold, and the table's next VDS below that is taken
     variable start_vds 1.2
 
     # In the zero-current state S1 must hold X within this of VDD against S2 with its gate at
@@ -472,6 +473,23 @@ proc cabin::startup::device_current {tables size process temp vds vgs} {
         $vgs [dict get $size w_um]
 }
 
+# Current of a device W um wide with its gate below the table's lowest VGS, carried down from
+# there at the table's gm/ID, which is weak inversion. Against ngspice the extension came out
+# about twice as high for a 0.3 um nFET (ff, 125 C, VGS 3.6 mV), so it serves as a bound.
+proc cabin::startup::off_current {table l temp vds vgs w} {
+    set low [lindex [dict get $table vgs] 0]
+    if {$vgs > $low} {
+        fail "[dict get $table path]: VGS $vgs V is above the table's lowest, $low V"
+    }
+    set at [expr {min($vds, [lindex [dict get $table vds] end])}]
+    try {
+        set gm_id [dict get [cabin::mos::at_vgs $table $l $temp $at $low] gm_id]
+    } trap {CABIN MOS} {message} {
+        fail $message
+    }
+    return [expr {[current $table $l $temp $vds $low $w] * exp(-$gm_id * ($low - $vgs))}]
+}
+
 # VGS at which SIZE, an nFET at mos ff and -40 C, sinks CURRENT, or empty below the table
 proc cabin::startup::trip_point {tables size vds current} {
     set table [dict get $tables [dict get $size device] ff]
@@ -499,23 +517,8 @@ proc cabin::startup::unit {units process temp} {
     return $value
 }
 
-# The figures of the design that the rules take, checked
-proc cabin::startup::inputs {design lowest} {
-    set inputs {}
-    foreach {key path} {
-        p0 {mirror p0_units} band {sizing overshoot_band_factor}
-        band_temp {sizing overshoot_band_temp_c} factor {sizing overshoot_factor}
-        factor_temp {sizing overshoot_temp_c}
-    } {
-        if {![dict exists $design {*}$path]} {
-            fail "design: [join $path .]: missing"
-        }
-        set value [dict get $design {*}$path]
-        if {[cabin::number $value] eq ""} {
-            fail "design: [join $path .]: '$value' is not a number"
-        }
-        dict set inputs $key $value
-    }
+# The operating point with the lowest V(A), checked
+proc cabin::startup::check_lowest {lowest} {
     foreach key {v process temp} {
         if {![dict exists $lowest $key]} {
             fail "lowest V(A): no $key"
@@ -524,11 +527,6 @@ proc cabin::startup::inputs {design lowest} {
     if {[cabin::number [dict get $lowest v]] eq ""} {
         fail "lowest V(A): '[dict get $lowest v]' is not a number"
     }
-    # the band runs from 27 C to its worst temperature
-    dict set inputs bounds [list [list 27 [dict get $inputs band]] \
-        [list [dict get $inputs band_temp] [dict get $inputs band]] \
-        [list [dict get $inputs factor_temp] [dict get $inputs factor]]]
-    return $inputs
 }
 
 proc cabin::startup::rule {name pass text} {
@@ -553,16 +551,16 @@ proc cabin::startup::pullup_strongest {tables pullup} {
 }
 
 # The rules on given sizes SIZES {pullup sense pulldown}, as a list of {name pass text}
-proc cabin::startup::check {tables design units lowest separatrix sizes} {
+proc cabin::startup::check {tables units lowest separatrix sizes} {
     variable supply_high
     variable supply_low
-    variable start_share
     variable pullup_share
     variable hold_ratio
     variable start_vds
     variable pullup_drop
-    set inputs [inputs $design $lowest]
-    set p0 [dict get $inputs p0]
+    variable leakage_max
+    variable vref_per_amp
+    check_lowest $lowest
     dict with sizes {}
     set rules {}
     set format_current cabin::fit::format_current
@@ -600,39 +598,30 @@ proc cabin::startup::check {tables design units lowest separatrix sizes} {
         V(A) %s, where it sinks S1's %s; unstable equilibrium without start-up: %s" $supply_low \
         $trip_text [$format_current $trip_current] $separatrix_text]]
 
-    # S3 keeps leg C within its overshoot
-    foreach bound [dict get $inputs bounds] {
-        lassign $bound temp allowed
-        set value [device_current $tables $pulldown ff $temp $supply_high $supply_high]
-        set limit [expr {($allowed - 1) * $p0 * [unit $units ff $temp]}]
-        lappend rules [rule pulldown_overshoot [expr {$value <= $limit}] [format "S3 %g/%g um with\
-            X and PG at %g V, ff, %s C: %s, at most (%.3f - 1) x %s x %s = %s" \
-            [dict get $pulldown w_um] [dict get $pulldown l_um] $supply_high $temp \
-            [$format_current $value] $allowed $p0 [$format_current [unit $units ff $temp]] \
-            [$format_current $limit]]]
-    }
-
-    # S3 starts the core at slow_cold, with X held up by S1
+    # S1 lifts X at slow_cold, so S3 pulls PG down
     set table_low [lindex [dict get $tables sg13_hv_nmos ss vgs] 0]
     set leak [device_current $tables $sense ss -40 [expr {$supply_low - $pullup_drop}] $table_low]
     set pull [device_current $tables $pullup ss -40 $pullup_drop $supply_low]
     set gate [expr {$supply_low - $pullup_drop}]
-    set cold_unit [unit $units ss -40]
-    set need [expr {$start_share * $p0 * $cold_unit}]
     set value [device_current $tables $pulldown ss -40 $start_vds $gate]
-    lappend rules [rule pulldown_start [expr {$pull > $leak && $value >= $need}] [format "S3 at\
-        slow_cold (ss, -40 C, X at %g V, PG at %g V): %s, at least %g x %s x %s = %s; S1 at %g V\
-        from VDD %s against S2's %s with its gate at %g V" $gate $start_vds \
-        [$format_current $value] $start_share $p0 [$format_current $cold_unit] \
-        [$format_current $need] $pullup_drop [$format_current $pull] [$format_current $leak] \
-        $table_low]]
+    lappend rules [rule pulldown_start [expr {$pull > $leak}] [format "S1 at %g V from VDD at\
+        slow_cold (ss, -40 C, %g V): %s against S2's %s with its gate at %g V; S3 then sinks %s\
+        from PG at %g V" $pullup_drop $supply_low [$format_current $pull] [$format_current $leak] \
+        $table_low [$format_current $value] $start_vds]]
 
-    # S3 in operation, for the record
-    set table_low [lindex [dict get $tables sg13_hv_nmos ff vgs] 0]
-    set value [device_current $tables $pulldown ff 125 2.0 $table_low]
-    lappend rules [rule pulldown_leakage 1 [format "S3 into PG in operation at ff, 125 C: below %s\
-        (X at %g V, the table's lowest VGS), %.3g %% of P0's %s" [$format_current $value] \
-        $table_low [expr {100 * $value / ($p0 * $hot_unit)}] [$format_current [expr {$p0 * $hot_unit}]]]]
+    # S3 off in operation, with X no higher than S2 leaves it at the least hold ratio
+    set kelvin [expr {125 + 273.15}]
+    set x [expr {-8.617333e-5 * $kelvin * log(1 - 1 / $hold_ratio)}]
+    if {![dict exists $tables [dict get $pulldown device] ff]} {
+        fail "no table of [dict get $pulldown device] at ff"
+    }
+    set value [off_current [dict get $tables [dict get $pulldown device] ff] \
+        [dict get $pulldown l_um] 125 $supply_high $x [dict get $pulldown w_um]]
+    lappend rules [rule pulldown_leakage [expr {$value < $leakage_max}] [format "S3 %g/%g um into\
+        PG in operation at ff, 125 C, X at %.1f mV and PG at %g V: %s, to stay below %s, about\
+        %.3g mV of VREF" [dict get $pulldown w_um] [dict get $pulldown l_um] [expr {1e3 * $x}] \
+        $supply_high [$format_current $value] [$format_current $leakage_max] \
+        [expr {1e3 * $vref_per_amp * $value}]]]
     return $rules
 }
 
@@ -648,23 +637,17 @@ proc cabin::startup::refuse {rules reason} {
     fail [join [list {*}[lmap entry $rules {dict get $entry text}] "start-up refused: $reason"] \n]
 }
 
-# Sizes of S1 (pullup), S2 (sense) and S3 (pulldown), each at the longest table length that
-# meets its rules, at the narrowest width on the grid. TABLES come from tables, UNITS holds the
+# Sizes of S1 (pullup), S2 (sense) and S3 (pulldown). TABLES come from tables, UNITS holds the
 # leg unit current in A by MOS corner and temperature, LOWEST is the operating point with the
 # lowest V(A) as a dict {v process temp}, and SEPARATRIX is V(A) at the unstable equilibrium
 # that the study finds without the start-up at fast_cold, or empty when there is none.
 # Returns {pullup sense pulldown rules lines}; a rule that no size meets is refused by name.
-proc cabin::startup::size {tables design units lowest {separatrix ""}} {
-    variable supply_high
+proc cabin::startup::size {tables units lowest {separatrix ""}} {
     variable supply_low
     variable width_min
     variable width_max
-    variable start_share
     variable hold_ratio
-    variable start_vds
-    variable pullup_drop
-    set inputs [inputs $design $lowest]
-    set p0 [dict get $inputs p0]
+    check_lowest $lowest
     set lengths [lsort -real -decreasing [dict get $tables sg13_hv_nmos ff lengths]]
     set nfet [dict create device sg13_hv_nmos w_um 1.0]
 
@@ -698,71 +681,28 @@ proc cabin::startup::size {tables design units lowest {separatrix ""}} {
         break
     }
 
-    # S3: narrowest that starts the core, kept within the overshoot
-    set gate [expr {$supply_low - $pullup_drop}]
-    set need [expr {$start_share * $p0 * [unit $units ss -40]}]
-    set pulldown ""
-    set failed_pulldown {}
-    foreach l $lengths {
-        set per_um [device_current $tables [dict merge $nfet [dict create l_um $l]] ss -40 \
-            $start_vds $gate]
-        set width [width_for $need $per_um]
-        if {$width > $width_max} {
-            lappend failed_pulldown pulldown_start
-            continue
-        }
-        set trial [dict create device sg13_hv_nmos w_um $width l_um $l]
-        set over 0
-        foreach bound [dict get $inputs bounds] {
-            lassign $bound temp allowed
-            set value [device_current $tables $trial ff $temp $supply_high $supply_high]
-            if {$value > ($allowed - 1) * $p0 * [unit $units ff $temp]} {
-                set over 1
-            }
-        }
-        if {$over} {
-            lappend failed_pulldown pulldown_overshoot
-            continue
-        }
-        set pulldown $trial
-        break
-    }
+    # S3: the weakest nFET of the tables. In the zero-current state nothing holds PG against it,
+    # and in operation its leakage offsets the loop.
+    set weakest [dict create device sg13_hv_nmos w_um $width_min l_um [lindex $lengths 0]]
 
-    # The rules on the chosen sizes, or on the narrowest longest device where none was found
-    set fallback [dict create device sg13_hv_nmos w_um $width_min l_um [lindex $lengths 0]]
-    set sizes [dict create pullup $pullup \
-        sense [expr {$sense eq "" ? $fallback : $sense}] \
-        pulldown [expr {$pulldown eq "" ? $fallback : $pulldown}]]
-    set rules [check $tables $design $units $lowest $separatrix $sizes]
+    # The rules on the chosen sizes, with the weakest nFET for an S2 that was not found
+    set sizes [dict create pullup $pullup sense [expr {$sense eq "" ? $weakest : $sense}] \
+        pulldown $weakest]
+    set rules [check $tables $units $lowest $separatrix $sizes]
 
-    # Reasons, where a device that was not found answers by its search alone
+    # Reasons, where an S2 that was not found answers by its search alone
     set failed {}
-    set skip {}
     if {$sense eq ""} {
         lappend failed {*}$failed_sense
-        lappend skip sense_*
-    }
-    if {$pulldown eq ""} {
-        lappend failed {*}$failed_pulldown
-        lappend skip pulldown_*
     }
     foreach entry $rules {
         set name [dict get $entry name]
-        if {[dict get $entry pass]} {
-            continue
-        }
-        set hidden 0
-        foreach pattern $skip {
-            if {[string match $pattern $name]} {
-                set hidden 1
-            }
-        }
-        if {!$hidden} {
+        if {![dict get $entry pass] && !($sense eq "" && [string match sense_* $name])} {
             lappend failed $name
         }
     }
     set broken [lsort -unique $failed]
-    if {$sense eq "" || $pulldown eq "" || [llength $broken] > 0} {
+    if {$sense eq "" || [llength $broken] > 0} {
         refuse $rules "no size of the tables up to $width_max um wide meets [join $broken {, }]"
     }
     return [dict merge $sizes [dict create rules $rules \

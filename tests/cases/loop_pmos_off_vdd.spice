@@ -1,0 +1,7 @@
+* a PMOS gated by PG whose source is on HA rather than VDD, its body on VDD
+.subckt bandgap VDD VSS VREF
+XP1_0 HA PG VDD VDD sg13_hv_pmos w=8u l=20u ng=1
+XP1C_0 A PG HA VDD sg13_hv_pmos w=4u l=4u ng=1
+XNCB_0 PG NCAS FB VSS sg13_hv_nmos w=4u l=4u ng=1
+XCS VDD PG cap_cmim w=40u l=40u
+.ends bandgap

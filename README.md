@@ -13,51 +13,49 @@ bypass compensation, and `cabin`, the Tcl tool that turns the specification in
 The core mirrors one PMOS gate line (PG) into three legs. Leg A feeds K unit currents into Q1
 (M1 diode-connected npn13G2), leg B feeds one unit through the PTAT resistor R1 into Q2
 (N x M1 instances), and leg C feeds one unit through R2 into Q3 (M3 instances), so that
-VREF = VBE3 + I R2. A two-stage error amplifier (PMOS input pair with an NMOS mirror load,
-then an NMOS common-source stage that sinks the current of the diode-connected P0) forces
-V(A) = V(B). A split bypass npn13G2 (collector on VREF, emitter on node C, base on a tap of R2)
-steals some of leg C's current at the hot end, where the arrays' collector-substrate leakage
-lifts VREF. A start-up circuit pulls PG down while node A is low. Every HBT is a single-emitter
-instance, repeated rather than multiplied, because the kit's mismatch model gives each instance
-one area factor. The design notes and the review table are in `doc/`.
+VREF = VBE3 + I R2. Every mirror unit (P1 to P3, the amplifier's tail P4 and the bias units P5
+and P6) has a cascode unit below it on the gate line PC, so the legs see the same VSD. A split
+bypass npn13G2 (collector on VREF, emitter on node C, base on a tap of R2) steals some of leg
+C's current at the hot end, where the arrays' collector-substrate leakage lifts VREF. Every HBT
+is a single-emitter instance, repeated rather than multiplied, because the kit's mismatch model
+gives each instance one area factor. The design notes and the review table are in `doc/`.
 
-A design with a `cascode` section gets a cascoded mirror instead. Every unit of P1 to P3 has a
-cascode unit of its own below it, so legs A, B and C see the same VSD, while P0 stays a plain
-diode. The cascode gates share net PC, which the diodes PB (a copy of a
-mirror unit) and PD (a copy of a cascode unit) hold at VDD - VSG - VSG(cascode), so the main
-units' VSD equals P0's VSG and the cascodes' body effect drops out. Their current comes from a
-mirror unit of its own (P5) through the nFET diode N5, which NC repeats. The start-up then
-senses VREF instead of node A, pulls PC down beside PG, and charges O1 through S7. Without a
-`cascode` section the netlist is the simple mirror above, which is what the sized design holds
-today. `bin/cabin amplifier` searches a cascoded amplifier by gm/ID for the sized core and
-chooses its compensation on our own loop-gain runs; that design is a study and is not adopted
-(`doc/design_review.rst`, DR3).
+The error amplifier is a folded cascode whose output is PG itself, so the mirror gates and the
+capacitor CS from VDD to PG form the loop's dominant pole. Its PMOS pair (MA on node A, MB on
+node B, body on TAIL) folds into the NMOS sinks NFA and NFB, with the NMOS cascodes NCA and NCB
+above them and a cascoded PMOS mirror (LA, LB, LAC, LBC) from VDD closing the load. The input
+whose node falls more when PG rises goes to the load's diode side (FA), which the sizing derives
+from the core (B, because R1 sits above Q2). The bias diodes PD (on PC) and NK (on NCAS, the
+folding cascodes' gate) take their current from the unit P6 and from NC, a copy of the sinks'
+diode N5. A start-up circuit pulls PG and PC down while node A is low.
 
 | Design key | Devices | Connection |
 |---|---|---|
-| `cascode` (device, w_um, l_um, fingers, tail_units) | P1C to P3C, one per mirror unit, and PD | drain on A, B or VREF, gate on PC, source on HA, HB or HC |
-| `cascode.tail_units` | P4C, one per tail unit | 0 leaves the tail plain, `mirror.tail_units` cascodes it through HT, other values are refused |
-| `bias.sink` | N5, NC | N5 a diode on NS fed by P5; NC from PC to VSS, gate on NS |
-| `startup.charge` | S7 | VDD to O1, gate on X |
-| `compensation.output` | CO | O1 to VSS |
+| `mirror` (tail_units, bias_units) | P1 to P6 | source on VDD, gate on PG, drain on the head nets HA, HB, HC, HT, and on NS and NCAS |
+| `cascode` | P1C to P4C | gate on PC, drain on A, B, VREF and TAIL |
+| `pair` (units, body, diode_input) | MA, MB | sources on TAIL, drains on FA (the diode_input side) and FB |
+| `sink` (units) | NFA, NFB, N5, NC | gate on NS |
+| `fold` | NCA, NCB | gate on NCAS, drains on XA and PG |
+| `load`, `load_cascode` | LA, LB, LAC, LBC | gates on XA and PC |
+| `bias.pc`, `bias.ncas` | PD, NK | diodes on PC and NCAS |
+| `startup` (pullup, sense, pulldown) | S1 to S4 | S2 senses node A, S3 and S4 pull PG and PC down |
 | `compensation.supply` | CS | VDD to PG |
-| `compensation.miller` | CM | O1 to PG |
-
-Each capacitor is optional, but at least one must be given.
 
 `cabin size` sizes the core and the bypass branch from the specification and the tool's own
-characterisation of the kit (`doc/equations.md`, "Sizing"), and computes the loop gain of the
-amplifier by hand from our own gm/ID tables. The amplifier, mirrors, start-up circuit and
-compensation are still at hand-picked sizes (`spec/amplifier.json`), which the sizing copies
-into the design, and `signoff/pending` lists what is still open. The starting design of the
-first whole block is kept as a test case (`tests/cases/bandgap.start.json`).
+characterisation of the kit (`doc/equations.md`, "Sizing"), and then the amplifier, the mirror,
+their cascodes and the supply capacitor by gm/ID from our own tables: the least gate area whose
+MOS matching terms (printed one by one) fit what the HBT and resistor terms leave of the 3.3 mV
+target, with the loop gain by hand above 68 dB and every device's room above its saturation
+voltage at every corner and temperature printed. The start-up keeps hand-picked sizes
+(`spec/startup.json`), and `signoff/pending` lists what is still open. The folded design is
+kept as a test case (`tests/cases/bandgap.folded.json`).
 
 | Command | Reads | Writes |
 |---|---|---|
 | `cabin characterise` | spec | `build/char/`: sweep tables (CSV), `fits.json` and the MOS Pelgrom constants in `mos.json`, with each fit's residual printed |
 | `cabin fit` | `build/char/` tables | `build/char/fits.json` again, without new sweeps |
 | `cabin predict -design D -corner C` | design, `build/char/`, corners of `signoff/bandgap.toml` | `build/predict/C.json`: VREF(T), box TC and the model-window flags |
-| `cabin size` | spec, `build/char/`, corners of `signoff/bandgap.toml` and `spec/crossings.toml`, `spec/amplifier.json` | `build/design/bandgap.json`: array, resistor counts, G, bypass tap and device, predicted box TC at every corner, matching terms, the leg C overshoot bound |
+| `cabin size` | spec, `build/char/`, corners of `signoff/bandgap.toml` and `spec/crossings.toml`, `spec/startup.json` | `build/design/bandgap.json`: array, resistor counts, G, bypass tap and device, amplifier sizes, predicted box TC at every corner, matching terms, the leg C overshoot bound |
 | `cabin proof` | design, `cells/bandgap.spice`, `build/char/` | prediction against ngspice on the schematic, and self-heating |
 | `cabin report` | `build/design/bandgap.json`, the sign-off's `spec/values.csv` and extracted netlist | predicted box TC beside the extracted block's at every corner, with the tc bench run on the extracted netlist at the two crossings of `spec/crossings.toml` |
 | `cabin matching` | netlist extracted by signoff, sizing terms of `build/design/bandgap.json` | `build/matching/split.json`: VREF sigma over 200 seeds for each device group, against the predicted terms |

@@ -4,18 +4,36 @@ We draw the whole `bandgap` block from the design JSON with the SG13_dev PCells.
 
 ```
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bandgap.py \
-    -rd design=tests/cases/bandgap.start.json -rd out=build/gds/bandgap.gds
+    -rd design=tests/cases/bandgap.folded.json -rd out=build/gds/bandgap.gds
 ```
 
 ## Floorplan
 
-The npn13G2 array fills the bottom of the block, with a ptap column every four units. Everything else is packed into rows above it. Each MOS group is one block (the PG mirror, the input pair, the load pair, the second stage and each start-up device), and so are the rppd bank and each cmim. The blocks go in tallest first, each into the first row with room. A group wider than a row is cut into pieces that follow each other in order.
+The npn13G2 array fills the bottom of the block, with a ptap column every four units. Everything else is packed into rows above it. Each MOS group of the table below is one block, and so are the rppd bank and the cmim. The blocks go in tallest first, each into the first row with room. A group wider than a row is cut into pieces that follow each other in order.
 
-Rows face down and up in turn, so two rows share one channel of Metal3 tracks, one track per net. A cmim in a row that faces down is turned over. Metal4 spines on the left join the nets that use several channels, and every probed net is labelled on one of its tracks.
+Rows face down and up in turn, so two rows share one channel of Metal3 tracks, one track per net. A cmim in a row that faces down is turned over. Metal4 spines on the left join the nets that use several channels. Each of the nets VDD, VSS, VREF, A, B, QB, C, PG, PC, TAIL, FA, FB, XA, X and TAP is labelled on one of its tracks, which covers every net that a bench probes.
 
 The row width is found by trial. We build the block for widths from the widest single block upwards in 5% steps and keep the smallest area, where an aspect ratio above 1.25 counts as extra area. The HBT array is then widened up to the widest row.
 
 ## Devices
+
+The devices and nets are exactly those of the netlist that `cabin netlist` writes for the same design.
+
+| Group | Devices | Design key | Body |
+|---|---|---|---|
+| mirror | P1 to P4 (heads HA, HB, HC, HT), P5, P6 | `mirror` | VDD |
+| leg cascodes | P1C to P4C, gate PC | `cascode` | VDD |
+| input pair | MA, MB | `pair` | `pair.body` |
+| load | LA, LB and their cascodes LAC, LBC | `load`, `load_cascode` | VDD |
+| PC diode | PD | `bias.pc` | VDD |
+| start-up pull-up | S1 | `startup.pullup` | VDD |
+| sinks | NFA, NFB, N5, NC | `sink` | VSS |
+| folding cascodes | NCA, NCB, gate NCAS | `fold` | VSS |
+| NCAS diode | NK | `bias.ncas` | VSS |
+| start-up sense | S2 | `startup.sense` | VSS |
+| start-up pull-downs | S3 on PG, S4 on PC | `startup.pulldown` | VSS |
+
+P1 has `hbt.K` units and P4 has `mirror.tail_units`, each with a cascode unit below it. P5, P6, N5 and NC have `mirror.bias_units` units, and NFA and NFB have `sink.units` each. The sinks share one group so that the current copies of NS sit together, and P5 and P6 sit in the mirror for the same reason. `pair.diode_input` names the input whose drain is FA, the load's diode side.
 
 A MOS is drawn with `ng` set to the group's `fingers` field, or 1 where the field is absent. As in the sg13_hv models, `w_um` is the total width over all fingers. The gates of a multi-finger device are joined by a poly bar along their heads, the sources by a Metal1 comb on the far side and the drains by a Metal2 bar across the fingers. A single-finger device at least 1.5 um wide, with a gate at least twice as long as it is wide, stands on end, so a mirror of long devices stays narrow.
 
@@ -23,13 +41,13 @@ A MOS is drawn with `ng` set to the group's `fingers` field, or 1 where the fiel
 
 Every MOS block has a tie strip on the side away from its channel (ntap1 inside the NWell for PMOS, ptap1 for NMOS). A block taller than 15 um gets a second strip on the channel side, and one taller than 30 um also gets tap columns between its devices, no more than 20 um apart. This keeps every active within the 20 um of LU.a and LU.b. A flat finger wider than 34 um is refused, because strips on both sides no longer reach its middle.
 
-## Cascoded mirror
+## Input pair well
 
-A design with a `cascode` section is drawn with the cascoded mirror, as in the netlist. The mirror units P0 to P4 form one group, their cascode units P1C to P3C (and P4C where the tail is cascoded) another, and PB, PD and P5 a third, all in NWells tied to VDD. N5 and NC form a group among the NMOS rows, as do S4 and S7 of the start-up. The nets between a mirror unit and its cascode (HA, HB, HC and HT), the cascode gate line PC and the bias nets NS and PM each get a track like any other net, and PC is labelled. Each MOS carries its body net, which is VDD for every PMOS of this block. Without a `cascode` section the mirror is one group on PG, as in the first block.
+Every PMOS group sits in an NWell of its own, tied to its body net. The input pair's body is `pair.body`, which is TAIL in `tests/cases/bandgap.folded.json`, so the pair's ntap1 strips go to TAIL and not to VDD. NW.b1 asks for 1.8 um between NWells on different nets. The 3 um gap between blocks of a row and the 1 um channel margins above and below each row keep at least 2 um. With `pair.body` at VDD the pair's well is tied to VDD like the others.
 
 ## Compensation
 
-Each entry of `compensation` is one cmim: `output` from O1 to VSS, `supply` from VDD to PG and `miller` from O1 to PG. Any of them may be left out, but not all.
+The only capacitor is `compensation.supply`, the cmim CS from VDD to PG. Any other entry of `compensation` is refused.
 
 ## Bypass branch
 
