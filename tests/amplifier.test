@@ -32,9 +32,11 @@ test amplifier-supply-hand {legs, tail, bias and output branches at 1 uA} -body 
     format %.1f [expr {1e6 * [cabin::amplifier::supply 16 1e-6]}]
 } -result 27.0
 
-test amplifier-saturation {V* / 1.3 + 2 kT/q at gm/ID 4} -body {
-    format %.4f [cabin::amplifier::saturation 4]
-} -result 0.4363
+test amplifier-saturation {the saturation voltage is V* / 1.3 + 2 kT/q, at 27 C} -body {
+    set point [cabin::amplifier::bias [dict get [cabin::mos::tables build/char] sg13_hv_pmos tt] \
+        20 8 27 0.6 1.2e-6]
+    expr {abs([dict get $point vstar] - (2.0 / [dict get $point gm_id] / 1.3 + 2 * 0.025865)) < 1e-5}
+} -result 1
 
 # loop sign: the input whose node falls more as PG rises goes to the diode side
 test amplifier-sign-b {R1 above node B: B} -body {

@@ -20,8 +20,8 @@ namespace eval cabin::amplifier {
     variable load_cascode_gm_id {2 3 4 6 8}
 
     # Cascodes only need to stay saturated. The bias diodes PD and NK stay at the size that
-    # held every cascode in our schematic runs of the study block at every corner; diodes sized
-    # to a voltage at tt from the tables (as short as the kit's least width allows) left the
+    # held every cascode in our schematic runs of the study block at every corner. Diodes sized
+    # to a voltage at tt from the tables (as short as the kit's least width allows) lost the
     # legs' and the pair's room at 125 C, where their VGS rises steeply.
     variable cascode_length 4
     variable cascode_gm_id 8
@@ -33,12 +33,10 @@ namespace eval cabin::amplifier {
     variable sink_units 3
     variable bias_units 1
 
-    # Headroom above the saturation voltage of every device that must stay saturated, taken from
-    # V* = 2 / (gm/ID) as V*/n + 2 kT/q with n = 1.3, which holds from weak to strong inversion
-    # (EKV), and the room the bias diodes set at tt and 27 C on top of it, since they track the
-    # devices they bias only roughly over corners and temperature
+    # Room asked above the saturation voltage of every device that must stay saturated, taken
+    # from V* = 2 / (gm/ID) as V*/n + 2 kT/q with n = 1.3, which holds from weak to strong
+    # inversion (EKV)
     variable margin_v 0.05
-    variable spread_v {mirror 0.3 sink 0.1}
     variable slope_n 1.3
 
     # The cascodes' bodies sit on the rails, and the tables (body on source) leave that out. In
@@ -186,28 +184,6 @@ proc cabin::amplifier::choices {table lengths gms vds current} {
     return $found
 }
 
-# A diode that drops VGS at CURRENT at tt and 27 C: the shortest length from SHORTEST up whose
-# width is at least the kit's, as {l w}
-proc cabin::amplifier::diode {table shortest vgs current} {
-    foreach l [dict get $table lengths] {
-        if {$l < $shortest} {
-            continue
-        }
-        set point [cabin::mos::at_vgs $table $l 27 [vds $vgs] $vgs]
-        set w [expr {$current / [dict get $point id_w]}]
-        if {$w >= 0.3} {
-            return [dict create l $l w [snap $w]]
-        }
-    }
-    fail [format "no diode of the tables drops %.3f V at %.3g A" $vgs $current]
-}
-
-# Saturation voltage at gm/ID G and 27 C
-proc cabin::amplifier::saturation {g} {
-    variable slope_n
-    return [expr {2.0 / $g / $slope_n + 2 * 0.025865}]
-}
-
 # A diode's bias, with its VDS equal to its VGS
 proc cabin::amplifier::diode_bias {table l w temp current} {
     set vds 1.2
@@ -223,20 +199,13 @@ proc cabin::amplifier::vds {value} {
     return [expr {min(2.0, max(0.3, $value))}]
 }
 
-# The cascodes and bias diodes that go with a mirror, sink and load choice, set at tt and 27 C:
-# PD drops the cascodes' VSG, their body effect and the mirror's VSD, and NK the folding
-# cascodes' VGS and the sinks' VDS, each V* plus the margin
-proc cabin::amplifier::biasing {tables point mirror sink load load_gm_id} {
+# The cascodes and bias diodes that go with a load cascode gm/ID, set at tt and 27 C
+proc cabin::amplifier::biasing {tables point load_gm_id} {
     variable cascode_length
     variable cascode_gm_id
     variable bias_diode
-    variable margin_v
-    variable spread_v
-    variable pmos_body
-    variable nmos_body
     variable sink_units
     variable tail_units
-    variable bias_units
     set pmos [table $tables sg13_hv_pmos tt]
     set nmos [table $tables sg13_hv_nmos tt]
     set i [dict get $point current]
@@ -247,16 +216,13 @@ proc cabin::amplifier::biasing {tables point mirror sink load load_gm_id} {
         w [width $nmos $cascode_length 0.6 $cascode_gm_id $branch]]
     set load_cascode [dict create l $cascode_length g $load_gm_id \
         w [width $pmos $cascode_length 0.6 $load_gm_id $branch]]
-    set pd $bias_diode
-    set nk $bias_diode
     return [dict create cascode $cascode fold $fold load_cascode $load_cascode \
-        pd $pd nk $nk]
+        pd $bias_diode nk $bias_diode]
 }
 
 # Node voltages and the room above its saturation voltage of every device at one point, and the
 # loop gain by hand there
 proc cabin::amplifier::operate {tables point parts} {
-    variable margin_v
     variable pmos_body
     variable nmos_body
     variable tail_units
@@ -491,7 +457,7 @@ proc cabin::amplifier::size {char char_dir design corners budget gains} {
                         continue
                     }
                     foreach g $load_cascode_gm_id {
-                        if {[catch {biasing $tables $typical $mirror $sink $load $g} biased]} {
+                        if {[catch {biasing $tables $typical $g} biased]} {
                             continue
                         }
                         set parts [dict merge $parts $biased]

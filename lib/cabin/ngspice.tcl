@@ -22,7 +22,7 @@ namespace eval cabin::ngspice {
 
     # The options of the sign-off's [spice] table, so that our own runs of its benches solve
     # to the same tolerance
-    variable options {reltol=1e-4 abstol=1e-15 vntol=1e-9 noopiter}
+    variable options {reltol=1e-4 abstol=1e-15 vntol=1e-9 noopiter rshunt=1e15}
 }
 
 # A bench deck at a corner on CELLS, with the kit's corner sections and a fixed seed where given

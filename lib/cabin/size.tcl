@@ -558,9 +558,7 @@ proc cabin::size::schematic {design corners temps root} {
     } \n]
     set low [lindex $temps 0]
     set high [lindex $temps end]
-    # Swept down from the hot end: with the folded cascode the upward sweep at crossing_falling
-    # lost convergence partway and needed the transient fallback, the downward one did not
-    append body "\ndc temp $high $low -1\nlet offset = v(xdut.a) - v(xdut.b)\nwrdata schematic.txt offset v(vref)\n.endc\n.end\n"
+    append body "\ndc temp $low $high 1\nlet offset = v(xdut.a) - v(xdut.b)\nwrdata schematic.txt offset v(vref)\n.endc\n.end\n"
     set jobs {}
     dict for {name corner} $corners {
         lappend jobs [list size_schematic_$name [cabin::ngspice::deck $corner $cells $body \
@@ -570,7 +568,7 @@ proc cabin::size::schematic {design corners temps root} {
     set result {}
     dict for {name corner} $corners {
         set path [file join [cabin::ngspice::folder size_schematic_$name $root] schematic.txt]
-        set rows [lsort -real -index 0 [cabin::characterise::read_plain $path 3]]
+        set rows [cabin::characterise::read_plain $path 3]
         if {[llength $rows] != $high - $low + 1} {
             fail "$path: [llength $rows] rows, expected [expr {$high - $low + 1}]"
         }

@@ -15,7 +15,7 @@ Every bench of the sign-off and every ngspice run of the tool use the same optio
 the `[spice]` table of `signoff/bandgap.toml` and in `cabin::ngspice::options`, which a unit
 test holds equal:
 
-    reltol=1e-4 abstol=1e-15 vntol=1e-9 noopiter
+    reltol=1e-4 abstol=1e-15 vntol=1e-9 noopiter rshunt=1e15
 
 With the tolerances the failing fast_cold sweep converged by gmin stepping and stayed on the
 true curve. `noopiter` makes ngspice begin every operating point with gmin stepping instead of a
@@ -28,11 +28,23 @@ sign-off's run of 025eef8 gave up after about 25 minutes with "timestep too smal
 `noopiter` true gmin stepping solved that point at fast_hot on all four extractions that we
 ran and at fast_hot_low on three.
 
+`rshunt=1e15` came in with the folded-cascode amplifier. We first left it out, since it adds a
+conductance from every node to ground, about 3 fA at 3.3 V (the extraction already ties every
+floating net to ground through 1e15 ohm). With the folded cascode the options above were not
+enough. On the schematic of the sized block (b8b1564), upward tc sweeps from -40 C and line
+sweeps from 2.7 V met a singular matrix partway and took the transient fallback at 8 of 12
+corners and crossings tried, and at fast_hot the tc sweep then followed a path 26.6 mV wide
+against a true box of 3.0 mV. The sign-off runs of two clean clones of b8b1564 had the tc and
+line benches refused by their guards at slow_cold and slow_hot_low. With the shunt, the same
+schematic runs took no fallback at any of the 12, and at tt and slow_cold, where both solved,
+the sweeps' extremes and the loop-gain, PSRR and supply figures were equal to the printed
+digits. Sweeping down from 125 C also avoided the fallback in the sizing's schematic pass at
+crossing_falling, but it mended one sweep, not the solver.
+
 We tried and left out:
 
 | Option | What it did at the startup bench's 0 V point |
 |---|---|
-| `rshunt=1e15`, with the tolerances | solved fast_hot and fast_hot_low too, but adds a conductance from every node to ground, and kept one or two fallbacks at fast_cold |
 | `rshunt=1e12`, with reltol alone | no fallback at fast_cold, but 1 pA/V at every node is comparable to the leakage that holds the zero-current state, so it may start a core that has no start-up (not tried) |
 | `gmin=1e-15`, with reltol alone | two fallbacks at fast_cold instead of one |
 | `gminsteps=20 srcsteps=20`, with reltol alone | six fallbacks at fast_cold |
