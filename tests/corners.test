@@ -20,7 +20,7 @@ test corners-config {the sign-off configuration gives the locked corners and our
     set corners [cabin::corners::read signoff/bandgap.toml]
     list [dict keys $corners] [dict get $corners slow_devices_fast_passives]
 } -result {{tt slow_cold fast_hot fast_hot_low slow_devices_fast_passives fast_devices_slow_passives\
-fast_cold} {process ss res bcs cap bcs hbt wcs vdd 3.3 temp 27}}
+fast_cold slow_hot_low} {process ss res bcs cap bcs hbt wcs vdd 3.3 temp 27}}
 
 test corners-include {an included file comes first; comments and other tables are skipped} -body {
     cabin::corners::read tests/cases/corners_include.toml

@@ -175,9 +175,9 @@ test size-missing-char {a missing characterisation fails before anything is size
     string match "*fits.json: missing*" [failure {cabin::size::run $options}]
 } -result 1
 
-test size-garbled-amplifier {a garbled amplifier file fails} -body {
+test size-garbled-startup {a garbled start-up file fails} -body {
     set options [dict create -spec spec/bandgap.yaml -char build/char \
-        -config signoff/bandgap.toml -crossings spec/crossings.toml -amplifier tests/cases/design_garbled.json \
+        -config signoff/bandgap.toml -crossings spec/crossings.toml -startup tests/cases/design_garbled.json \
         -out [file join [temporaryDirectory] design.json] -root [temporaryDirectory]]
     try {cabin::size::run $options} trap {CABIN DESIGN} {message} {string match "*not JSON*" $message}
 } -result 1
