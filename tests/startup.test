@@ -349,6 +349,21 @@ test startup-rule-leakage {S3 just under 0.3 nA into PG passes, just past it fai
     set results
 } -result {1 0}
 
+# ngspice gave 1.0 pA for S3 at 0.3/10 um (ff, 125 C, X at 3.6 mV); the tables hold 8 um and
+# 16 um, and the shorter one bounds it from above
+test startup-leakage-between {a length between the table's is taken at the next shorter one} -body {
+    set real [cabin::mos::tables build/char]
+    set ten [lindex [cabin::startup::leakage $real {device sg13_hv_nmos w_um 0.3 l_um 10}] 0]
+    set eight [lindex [cabin::startup::leakage $real {device sg13_hv_nmos w_um 0.3 l_um 8}] 0]
+    set sixteen [lindex [cabin::startup::leakage $real {device sg13_hv_nmos w_um 0.3 l_um 16}] 0]
+    list [expr {$ten == $eight}] [expr {$sixteen < $ten}] [expr {$ten > 1.0e-12 && $ten < 3.0e-12}]
+} -result {1 1 1}
+
+test startup-leakage-too-short {a length below the table's shortest fails} -body {
+    set real [cabin::mos::tables build/char]
+    lindex [failure {cabin::startup::leakage $real {device sg13_hv_nmos w_um 0.3 l_um 0.4}}] 0
+} -result {CABIN STARTUP}
+
 test startup-rule-leakage-text {the leakage line gives the current and its cost in VREF, 0.14 mV a nA} -body {
     set width [expr {0.25e-9 / [leakage_per_um]}]
     set trial [dict replace $sizes pulldown [dict replace [dict get $sizes pulldown] w_um $width]]

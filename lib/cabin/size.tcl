@@ -866,6 +866,14 @@ proc cabin::size::run {options} {
     puts [format "loop gain by hand on the final core: %.1f dB at tt, 27 C; least %.1f dB at %s" \
         [dict get $hand loop_gain_tt_db] [dict get $hand loop_gain_least_db] [dict get $hand loop_gain_least_at]]
     dict set design sizing amplifier [dict merge $amplifier_report $hand]
+
+    # S3 leaks into PG, the amplifier's output, in operation
+    lassign [cabin::startup::leakage [cabin::mos::tables [dict get $options -char]] \
+        [dict get $design startup pulldown]] leak
+    puts [format "start-up: S3 draws %s from PG at ff, 125 C, about %.3f mV of VREF (below %s asked)" \
+        [cabin::fit::format_current $leak] [expr {1e3 * $cabin::startup::vref_per_amp * $leak}] \
+        [cabin::fit::format_current $cabin::startup::leakage_max]]
+    dict set design sizing startup_leak_a $leak
     dict set design prediction $rows
     dict set design corrections $offsets
     return $design

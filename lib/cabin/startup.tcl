@@ -609,20 +609,38 @@ proc cabin::startup::check {tables units lowest separatrix sizes} {
         from PG at %g V" $pullup_drop $supply_low [$format_current $pull] [$format_current $leak] \
         $table_low [$format_current $value] $start_vds]]
 
-    # S3 off in operation, with X no higher than S2 leaves it at the least hold ratio
-    set kelvin [expr {125 + 273.15}]
-    set x [expr {-8.617333e-5 * $kelvin * log(1 - 1 / $hold_ratio)}]
-    if {![dict exists $tables [dict get $pulldown device] ff]} {
-        fail "no table of [dict get $pulldown device] at ff"
-    }
-    set value [off_current [dict get $tables [dict get $pulldown device] ff] \
-        [dict get $pulldown l_um] 125 $supply_high $x [dict get $pulldown w_um]]
+    lassign [leakage $tables $pulldown] value x
     lappend rules [rule pulldown_leakage [expr {$value < $leakage_max}] [format "S3 %g/%g um into\
         PG in operation at ff, 125 C, X at %.1f mV and PG at %g V: %s, to stay below %s, about\
         %.3g mV of VREF" [dict get $pulldown w_um] [dict get $pulldown l_um] [expr {1e3 * $x}] \
         $supply_high [$format_current $value] [$format_current $leakage_max] \
         [expr {1e3 * $vref_per_amp * $value}]]]
     return $rules
+}
+
+# S3's current into PG in operation at ff and 125 C, with X no higher than S2 leaves it at the
+# least hold ratio, as {current x}. A length between the table's is taken at the next shorter
+# one, which leaks more, so the figure is a bound from above.
+proc cabin::startup::leakage {tables pulldown} {
+    variable hold_ratio
+    variable supply_high
+    set kelvin [expr {125 + 273.15}]
+    set x [expr {-8.617333e-5 * $kelvin * log(1 - 1 / $hold_ratio)}]
+    if {![dict exists $tables [dict get $pulldown device] ff]} {
+        fail "no table of [dict get $pulldown device] at ff"
+    }
+    set table [dict get $tables [dict get $pulldown device] ff]
+    set l ""
+    foreach length [dict get $table lengths] {
+        if {$length <= [dict get $pulldown l_um] + 1e-9} {
+            set l $length
+        }
+    }
+    if {$l eq ""} {
+        fail "[dict get $table path]: no length at or below [dict get $pulldown l_um] um"
+    }
+    set value [off_current $table $l 125 $supply_high $x [dict get $pulldown w_um]]
+    return [list $value $x]
 }
 
 # Narrowest width on the grid that carries at least NEED, from the current of a 1 um device
