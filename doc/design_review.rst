@@ -63,14 +63,18 @@ Findings of the first review
        ``bin/cabin size`` sizes the mirror, cascodes, pair, sinks, load and supply capacitor
        by gm/ID from our own tables (``lib/cabin/amplifier.tcl``). On the schematic of the
        sized design (the tool's sizes run by a study script at the seven locked corners, the
-       own corner slow_hot_low and two top-end cases) the loop gain was 73.8 dB to 86.9 dB,
-       the phase margin 74.1 to 77.2 degrees, the unity crossing 190 kHz to 218 kHz and PSRR at
-       1 kHz 97.9 dB to 113.0 dB. Three searches before this one were run and rejected: bias
+       own corner slow_hot_low, two top-end cases and the two unlocked crossings, with NK at
+       0.8 um) the loop gain was 75.3 dB to 98.8 dB, the phase margin 75.1 to 78.2 degrees,
+       the unity crossing 193 kHz to 222 kHz and PSRR at 1 kHz 98.8 dB to 114.2 dB. Three searches before this one were run and rejected: bias
        diodes sized to a voltage at 20 um, which the tables put short of room at every hot
        point, diodes as short as 4 um and 8 um, whose block fell off its operating point at
        fast_hot and fast_hot_low (VREF 2.24 V and 1.37 V on the schematic), and a saturation
        voltage of 2/(gm/ID) with 0.1 V of margin, under which no load and load cascode fitted
-       between VDD and PG. The diodes now keep the size of the first study (1 um by 20 um).
+       between VDD and PG. PD keeps the size of the first study (1 um by 20 um). NK at that size
+       left the sinks 0.43 V from VSS at tt, at the edge of saturation: the loop bench read
+       84.2 dB on the extracted block of b8b1564 against 96.3 dB by hand. At 0.8 um they sit
+       at 0.50 V (0.39 V to 0.73 V over the corners on the schematic), and the schematic gave
+       94.7 dB at tt.
      - line and psrr rows at every corner; loop_gain and phase_margin rows of the loop bench,
        broken at PG; ``tests/amplifier.test``.
    * - DR4
@@ -288,9 +292,9 @@ Findings after the sized block
      - slow_hot_low (ss, hbt typ, res and cap bcs, 2.7 V, 125 C) is a corner of
        ``signoff/bandgap.toml``. The sizing evaluates every device's room above its
        saturation voltage there and at every other corner from -40 C to 125 C, and prints
-       it. On the schematic of the sized design at slow_hot_low, PG sat at 1.19 V and the
-       folding node at 0.60 V, 0.60 V across the folding cascode. The hand figures still put
-       the tail cascode, the sinks and the load cascode short at 125 C
+       it. On the schematic of the sized design at slow_hot_low, PG sat at 1.15 V and the
+       folding node at 0.73 V, 0.41 V across the folding cascode (NK at 0.8 um). The hand figures still put
+       the tail cascode and the load cascode short at 125 C, and the sinks at -40 C
        (cabin:amplifier:headroom).
      - every bench at slow_hot_low; the tool's printed margins.
    * - DR16

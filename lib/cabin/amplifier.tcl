@@ -19,13 +19,15 @@ namespace eval cabin::amplifier {
     # VDD and PG splits between the load and its cascode, so their gm/ID is searched too
     variable load_cascode_gm_id {2 3 4 6 8}
 
-    # Cascodes only need to stay saturated. The bias diodes PD and NK stay at the size that
-    # held every cascode in our schematic runs of the study block at every corner. Diodes sized
-    # to a voltage at tt from the tables (as short as the kit's least width allows) lost the
-    # legs' and the pair's room at 125 C, where their VGS rises steeply.
+    # Cascodes only need to stay saturated. The bias diodes PD and NK keep sizes tried on the
+    # schematic of the sized block at every corner. Diodes sized to a voltage at tt from the
+    # tables (as short as the kit's least width allows) lost the legs' and the pair's room at
+    # 125 C, where their VGS rises steeply. With NK at 1 um the sinks sat 0.43 V from VSS at tt,
+    # at the edge of saturation, and the loop gain was 12 dB below the hand figure; at 0.8 um
+    # they sit at 0.50 V and the pair keeps 0.38 V at fast_hot_low.
     variable cascode_length 4
     variable cascode_gm_id 8
-    variable bias_diode {l 20 w 1}
+    variable bias_diodes {pd {l 20 w 1} nk {l 20 w 0.8}}
 
     # Unit currents: the tail carries four, each folding sink three (the pair's half current and
     # one unit for its output branch), and each bias branch one
@@ -203,7 +205,7 @@ proc cabin::amplifier::vds {value} {
 proc cabin::amplifier::biasing {tables point load_gm_id} {
     variable cascode_length
     variable cascode_gm_id
-    variable bias_diode
+    variable bias_diodes
     variable sink_units
     variable tail_units
     set pmos [table $tables sg13_hv_pmos tt]
@@ -217,7 +219,7 @@ proc cabin::amplifier::biasing {tables point load_gm_id} {
     set load_cascode [dict create l $cascode_length g $load_gm_id \
         w [width $pmos $cascode_length 0.6 $load_gm_id $branch]]
     return [dict create cascode $cascode fold $fold load_cascode $load_cascode \
-        pd $bias_diode nk $bias_diode]
+        pd [dict get $bias_diodes pd] nk [dict get $bias_diodes nk]]
 }
 
 # Node voltages and the room above its saturation voltage of every device at one point, and the

@@ -870,8 +870,8 @@ proc cabin::size::run {options} {
     # S3 leaks into PG, the amplifier's output, in operation
     lassign [cabin::startup::leakage [cabin::mos::tables [dict get $options -char]] \
         [dict get $design startup pulldown]] leak
-    puts [format "start-up: S3 draws %s from PG at ff, 125 C, about %.3f mV of VREF (below %s asked)" \
-        [cabin::fit::format_current $leak] [expr {1e3 * $cabin::startup::vref_per_amp * $leak}] \
+    puts [format "start-up: S3 draws %s from PG at ff, 125 C, about %.2f uV of VREF (below %s asked)" \
+        [cabin::fit::format_current $leak] [expr {1e6 * $cabin::startup::vref_per_amp * $leak}] \
         [cabin::fit::format_current $cabin::startup::leakage_max]]
     dict set design sizing startup_leak_a $leak
     dict set design prediction $rows
