@@ -10,7 +10,7 @@ GDS     := build/gds/bandgap.gds
 TC_RUN  := build/signoff/bandgap/spec
 SEEDS   ?= 200
 
-.PHONY: all spec char size netlist layout proof signoff box report matching unit test clean
+.PHONY: all spec char size netlist layout proof signoff box report matching loop-crossings unit test clean
 
 all: spec char size netlist layout
 
@@ -25,7 +25,7 @@ $(CHAR): $(SPEC) lib/cabin/characterise.tcl lib/cabin/mos.tcl lib/cabin/fit.tcl 
 size: $(DESIGN)
 
 $(DESIGN): $(CHAR) $(SPEC) spec/startup.json spec/crossings.toml signoff/bandgap.toml \
-		lib/cabin/size.tcl lib/cabin/predict.tcl lib/cabin/netlist.tcl lib/cabin/amplifier.tcl \
+		lib/cabin/size.tcl lib/cabin/predict.tcl lib/cabin/netlist.tcl lib/cabin/amplifier.tcl lib/cabin/noise.tcl \
 		lib/cabin/loop.tcl lib/cabin/mos.tcl
 	$(CABIN) size -spec $(SPEC) -out $@
 
@@ -56,6 +56,11 @@ report: signoff
 # leaves it out.
 matching:
 	$(CABIN) matching -seeds $(SEEDS)
+
+# Loop bench at the two unlocked crossings of spec/crossings.toml, on the netlist that the last
+# signoff run extracted; outside make test
+loop-crossings:
+	tclsh scripts/loop_crossings.tcl
 
 unit: char size netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

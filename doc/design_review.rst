@@ -74,29 +74,39 @@ Findings of the first review
        left the sinks 0.43 V from VSS at tt, at the edge of saturation: the loop bench read
        84.2 dB on the extracted block of b8b1564 against 96.3 dB by hand. At 0.8 um they sit
        at 0.50 V (0.39 V to 0.73 V over the corners on the schematic), and the schematic gave
-       94.7 dB at tt.
+       94.7 dB at tt. On the extracted block of a clean clone of d00a52c the loop bench read
+       74.99 dB (slow_hot_low) to 98.71 dB (fast_cold), 94.59 dB at tt against 96.3 dB by hand,
+       with 74.96 to 77.79 degrees of phase margin; at the two unlocked crossings
+       (``make loop-crossings`` on the same netlist) 92.68 dB and 75.80 degrees rising, 91.20 dB
+       and 75.63 degrees falling. PSRR at 1 kHz was 79.8 dB to 85.0 dB, line regulation
+       0.0002 mV/V to 0.0031 mV/V and the supply current 41.3 uA to 50.8 uA. The hand phase
+       margin at tt (64.8 degrees at a 266 kHz crossing) lies 10.9 degrees below the bench's
+       (75.69 degrees at 195 kHz), beyond the 10 degrees asked: the hand crossing leaves out
+       capacitance at PG that the bench sees. ``bin/cabin report`` prints the miss, and the
+       bias diodes are not yet sized by the tool either (``cabin:amplifier:sizing``).
      - line and psrr rows at every corner; loop_gain and phase_margin rows of the loop bench,
-       broken at PG; ``tests/amplifier.test``.
+       broken at PG; ``make loop-crossings``; ``tests/amplifier.test``.
    * - DR4
      - Start-up checks could not catch a removed start-up device, because the transient from
        zero started by itself and the figures were compared with the run's own last value.
      - medium
-     - The startup bench takes the ``.op`` VREF first, then a transient from all nodes at
-       zero with a 10 us ramp, then a DC sweep of VDD from 0 V, and compares each figure with
-       the ``.op`` VREF. The sweep is preceded by ``reset``: without it ngspice started the
-       0 V point from the transient's final state and, with ff devices, walked along a false
-       solution that ended 55 % to 140 % away from the operating point (Q2 at 0.05 V
-       carrying the whole leg current). ``bin/cabin equilibria`` breaks the loop at the leg
-       gates and counts the equilibria at tt, slow_cold and fast_cold, with and without the
-       start-up. On the block's schematic it found one, stable, at every corner both ways:
-       without the start-up the returned PG stays 16 mV to 76 mV short of the driven one
-       where the legs carry about 1 pA, and ngspice solves that region only with a shunt of
-       1e12 ohm on every node. The planted fault ``startup_removed`` (netlist and layout) is
-       caught all the same: without the start-up the startup bench's DC sweep from 0 V ended
-       6.1 %, 51.5 % and 56.0 % off the operating point at tt, slow_cold and fast_cold on the
-       schematic, so its entry names the no_zero_state row.
-     - startup bench at every corner (startup_time, no_zero_state); ``bin/cabin equilibria``
-       and ``tests/startup.test``. Fault: not covered yet.
+     - The startup bench compares every figure with the ``.op`` VREF: the ramp from all nodes
+       at zero, and the DC path of VDD from 0 V (DR12). With the two-stage amplifier the core
+       without its start-up still started in the ramp, and only the DC sweep stayed off. With
+       the folded cascode it no longer does: on the schematic of d00a52c without S1 to S4, VREF
+       stayed at 4.5 mV after 200 us at tt and 3.7 mV at fast_cold, so the startup bench read
+       200 us at tt, slow_cold, fast_cold and fast_hot, and the DC path of fast_hot ended 99 %
+       below the operating point. The planted fault ``startup_removed`` (netlist and layout)
+       is therefore caught by startup_time. ``bin/cabin equilibria`` breaks the loop at the leg
+       gates and counts the equilibria with and without the start-up. On the schematic of
+       d00a52c it found one stable equilibrium with the start-up at tt, slow_cold and
+       fast_cold (PG 1.987 V, 1.432 V and 1.507 V), and three without it at slow_cold and
+       fast_cold: the operating point, an unstable one near 10 pA a leg and a stable one near
+       3 pA with V(A) at 0 V to 17 mV. Without the start-up at tt the driven sweep had no
+       operating point at one of its 661 points (PG driven to 2.52 V, where the legs carry
+       about 1 pA), so that run failed and gives no count.
+     - startup bench at every corner (startup_time, no_zero_state); fault ``startup_removed``
+       in the sign-off run; ``bin/cabin equilibria`` and ``tests/startup.test``.
    * - DR5
      - The views step read report.json, which does not exist before sign-off on a clean clone.
      - medium
@@ -226,10 +236,20 @@ Findings after the first whole block
      - The startup bench's DC sweep of VDD from 0 V walked a false path at three corners and
        ended up to 2.8 mV off the operating point.
      - high
-     - Not built yet. The bench still takes the zero-state figure from the sweep without
-       checking each point, and has no 1 us or 1 ms ramp or supply dip (pending row
-       ``cabin:benches:startup_path``).
-     - Not covered yet.
+     - Built in part. Below about 0.5 V every device is off and many nodes see conductances far
+       below ngspice's pivot tolerance, so Newton failed at some points and ngspice took them
+       from its transient fallback, whose end need not be a DC solution (and which ran for 30
+       minutes at tt in a clean clone of d00a52c). The bench is now a command bench that runs
+       the ramp and the DC path as two decks with the fallback switched off, and sets
+       zero_state_error_pct only from a path whose every point converged and is physical (VREF
+       at most 1 mV above VDD, no probed node more than 0.7 V outside the rails). On the
+       extracted block of d00a52c that held at fast_hot and fast_hot_low only, so the
+       no_zero_state row stays pending; the tries that failed are in ``doc/dc_paths.md``. The
+       1 us and 1 ms ramps and the supply dip are not built yet
+       (``cabin:benches:startup_path``).
+     - ``tests/startup_bench.test`` (stand-in cells with VREF = 0.3 VDD and with VREF above
+       VDD at 0 V, path tables just past each bound and ending 5 % off); startup bench at every
+       corner.
 
 Findings after the sized block
 ------------------------------
@@ -306,7 +326,11 @@ Findings after the sized block
        pair's gm and multiplies by R2/R1 + VT/dVBE. The sizing prints every term. At the
        sized design: leg C mirror 1.30 mV, leg A against B 0.25 mV, pair 0.80 mV, sinks
        1.02 mV, load 0.21 mV, 1.86 mV together against 1.91 mV. 100 seeds of the MOS
-       mismatch alone on its schematic gave 1.68 mV.
+       mismatch alone on its schematic gave 1.68 mV. ``make matching SEEDS=300`` on the
+       extracted block of a clean clone of d00a52c gave 2.06 mV (standard error 0.08 mV) for
+       the MOS devices, 2.65 mV for the HBTs (2.65 mV by hand), 0.50 mV for the resistors
+       (0.50 mV), 3.40 mV for all together at tt (3.27 mV predicted) and 4.27 mV at fast_hot,
+       against 3.52 mV on the sign-off's 40 seeds.
      - ``make matching`` on the extracted block; mc_sigma; ``amplifier-terms-hand``.
    * - DR17
      - With PG on the amplifier's high-impedance output, any current the start-up still draws

@@ -93,13 +93,6 @@ test bench-mc {VREF in mV at 27 C} -body {
     near [lindex [cabin::ngspice::figures $figures vref_mv] 0] 1000 0.01
 } -result 1
 
-test bench-startup {settling ends when the ramp passes 99 %, at 9.9 us} -body {
-    set figures [bench startup tests/cases/standin_ramp.spice]
-    lassign [cabin::ngspice::figures $figures {t_settle_us zero_state_error_pct vce_max_v}] \
-        settle zero vce
-    list [near $settle 9.9 0.05] [near $zero 0 1e-6] $vce
-} -result {1 1 0.7}
-
 # VCE maximum picks the largest collector node in every order
 foreach {order va vqb vc} {
     a-largest 0.9 0.5 0.6

@@ -82,4 +82,25 @@ test report-loop-missing {a design without the hand figure, or a table without t
         [catch {cabin::report::loop_check [loop_design 70] [dict create {tc_box tt} {9 extracted}]} b] $b
 } -result {1 {design: sizing.amplifier.loop_gain_tt_db: missing; run bin/cabin size} 1 {the sign-off's table has no loop_gain at tt}}
 
+proc margin_design {degrees} {
+    dict create sizing [dict create amplifier [dict create phase_margin_tt_deg $degrees]]
+}
+
+test report-margin-inside {9.99 degrees apart in either sense is within} -body {
+    set values [dict create {phase_margin tt} {70.00 extracted}]
+    list [cabin::report::margin_check [margin_design 79.99] $values] \
+        [cabin::report::margin_check [margin_design 60.01] $values]
+} -result {{phase margin at tt: 79.99 degrees by hand, 70.00 degrees on the loop bench, 9.99 apart (at most 10.0)} {phase margin at tt: 60.01 degrees by hand, 70.00 degrees on the loop bench, 9.99 apart (at most 10.0)}}
+
+test report-margin-outside {10.01 degrees apart in either sense is printed as a miss} -body {
+    set values [dict create {phase_margin tt} {70.00 extracted}]
+    list [string match "*10.01 apart*, a miss*" [cabin::report::margin_check [margin_design 80.01] $values]] \
+        [string match "*10.01 apart*, a miss*" [cabin::report::margin_check [margin_design 59.99] $values]]
+} -result {1 1}
+
+test report-margin-missing {a design without the hand figure, or a table without the bench's, fails} -body {
+    list [catch {cabin::report::margin_check {} [dict create {phase_margin tt} {70 extracted}]} a] $a \
+        [catch {cabin::report::margin_check [margin_design 70] [dict create {tc_box tt} {9 extracted}]} b] $b
+} -result {1 {design: sizing.amplifier.phase_margin_tt_deg: missing; run bin/cabin size} 1 {the sign-off's table has no phase_margin at tt}}
+
 cleanupTests

@@ -285,6 +285,7 @@ proc cabin::amplifier::operate {tables point parts} {
     set gain [expr {$gm_p * $r1 * $gm_pair * $rout}]
 
     return [dict create at $at current $i pg $pg pc $pc tail $tail fa $fa xa $xa vsd $vsd \
+        vds [dict create mirror $vsd pair [expr {$tail - $fa}] sink $fa load [expr {$vdd - $lha}]] \
         margins $margins gain $gain gm_p $gm_p r1 $r1 gm_pair $gm_pair \
         cgg_mirror [dict get $mirror cgg_w] cgg_pair [dict get $pair cgg_w]]
 }
@@ -328,15 +329,22 @@ proc cabin::amplifier::short {margins} {
     return $result
 }
 
-# MOS terms of the VREF sigma in mV. The mirror's through its current error (leg C into
-# I x R2 + nVT, leg A against leg B into dVBE); the amplifier's through its input offset times
-# the offset gain, with the sinks and the load referred by their gm over the pair's.
+# Gains from each group's error to VREF: the mirror's current error (leg C into I x R2 + nVT,
+# leg A against leg B into dVBE and on through the offset gain); the amplifier's input offset
+# times the offset gain, with the sinks and the load referred by their gm over the pair's
+proc cabin::amplifier::referral {gains k sink_ratio load_ratio} {
+    set error_gain [dict get $gains error_gain]
+    set nvt [dict get $gains nvt]
+    return [dict create mirror_c [expr {[dict get $gains vr2] + $nvt}] \
+        mirror_a [expr {sqrt((1 + 1.0 / $k) / 2) * $error_gain * $nvt}] \
+        pair $error_gain sink [expr {$error_gain * $sink_ratio}] load [expr {$error_gain * $load_ratio}]]
+}
+
+# MOS terms of the VREF sigma in mV: the mismatch of two mirror units in current, and of two
+# pair devices, sinks or loads in gate voltage, each through its gain of cabin::amplifier::referral
 proc cabin::amplifier::terms {parts gains pmos nmos k} {
     variable tail_units
     variable sink_units
-    set error_gain [dict get $gains error_gain]
-    set nvt [dict get $gains nvt]
-    set vr2 [dict get $gains vr2]
     set mirror [dict get $parts mirror]
     set delta [current_sigma $pmos [dict get $mirror g] [dict get $mirror w] [dict get $mirror l]]
     set pair [dict get $parts pair]
@@ -346,14 +354,15 @@ proc cabin::amplifier::terms {parts gains pmos nmos k} {
     set pair_gm [expr {[dict get $pair g] * $half}]
     set sink_ratio [expr {[dict get $sink g] * $sink_units / $pair_gm}]
     set load_ratio [expr {[dict get $load g] * ($sink_units - $half) / $pair_gm}]
+    set gain [referral $gains $k $sink_ratio $load_ratio]
     set result [dict create \
-        mirror_c [expr {1e3 * $delta * ($vr2 + $nvt)}] \
-        mirror_a [expr {1e3 * $delta * sqrt((1 + 1.0 / $k) / 2) * $error_gain * $nvt}] \
-        pair [expr {1e3 * $error_gain * [voltage_sigma $pmos [dict get $pair g] [dict get $pair w] \
-            [dict get $pair l]]}] \
-        sink [expr {1e3 * $error_gain * $sink_ratio * [voltage_sigma $nmos [dict get $sink g] \
+        mirror_c [expr {1e3 * $delta * [dict get $gain mirror_c]}] \
+        mirror_a [expr {1e3 * $delta * [dict get $gain mirror_a]}] \
+        pair [expr {1e3 * [dict get $gain pair] * [voltage_sigma $pmos [dict get $pair g] \
+            [dict get $pair w] [dict get $pair l]]}] \
+        sink [expr {1e3 * [dict get $gain sink] * [voltage_sigma $nmos [dict get $sink g] \
             [expr {$sink_units * [dict get $sink w]}] [dict get $sink l]]}] \
-        load [expr {1e3 * $error_gain * $load_ratio * [voltage_sigma $pmos [dict get $load g] \
+        load [expr {1e3 * [dict get $gain load] * [voltage_sigma $pmos [dict get $load g] \
             [dict get $load w] [dict get $load l]]}] \
         sink_ratio $sink_ratio load_ratio $load_ratio]
     dict set result mos [cabin::size::rss {*}[lmap key {mirror_c mirror_a pair sink load} {
@@ -557,7 +566,8 @@ proc cabin::amplifier::finish {parts evaluated gains pmos nmos k budget gate_are
         loop_gain_least_at [dict get $evaluated least_at] \
         unity_tt_hz $crossing phase_margin_tt_deg [margin $typical $parts $crossing] \
         headroom $margins short [short [dict get $evaluated margins]] margin_v $margin_v \
-        diode_input $input \
+        diode_input $input bias_tt [dict create current_a [dict get $typical current] \
+            vds_v [dict get $typical vds]] \
         supply_tt_ua [expr {1e6 * [supply $k [dict get $typical current]]}] supply_budget_ua $supply_ua]
     if {[dict get $report supply_tt_ua] > $supply_ua} {
         fail [format "the block draws %.1f uA at tt, 27 C, beyond the %g uA of the budget" \
@@ -637,11 +647,20 @@ proc cabin::amplifier::print {report design} {
             [dict get $part w_um] [dict get $part l_um]]
     }
     set terms [dict get $report terms_mv]
-    puts [format "  MOS terms of VREF sigma: leg C mirror %.3f mV, leg A against B %.3f mV, pair %.3f mV,\
-        sinks %.3f mV (gm ratio %.2f), load %.3f mV (gm ratio %.2f); %.3f mV together against %.3f mV" \
-        [dict get $terms mirror_c] [dict get $terms mirror_a] [dict get $terms pair] [dict get $terms sink] \
-        [dict get $terms sink_ratio] [dict get $terms load] [dict get $terms load_ratio] \
-        [dict get $terms mos] [dict get $report budget_mv]]
+    set flicker [dict get $report flicker_uv]
+    set whole [dict get $report device_noise_uv]
+    puts [format "  MOS terms of VREF: mismatch sigma, and noise from %g Hz to %g kHz at tt, 27 C (flicker;\
+        whole device)" [dict get $report noise_from_hz] [expr {[dict get $report noise_to_hz] / 1e3}]]
+    foreach key {mirror_c mirror_a pair sink load} label [list "leg C mirror" "leg A against B" pair \
+            [format "sinks (gm ratio %.2f)" [dict get $terms sink_ratio]] \
+            [format "load (gm ratio %.2f)" [dict get $terms load_ratio]]] {
+        puts [format "    %-22s %6.3f mV %7.2f uVrms (%7.2f uVrms)" $label [dict get $terms $key] \
+            [dict get $flicker $key] [dict get $whole $key]]
+    }
+    puts [format "    %-22s %6.3f mV %7.2f uVrms (%7.2f uVrms)" together [dict get $terms mos] \
+        [dict get $flicker rss] [dict get $whole rss]]
+    puts [format "    against %.3f mV of mismatch and %g uVrms of noise; largest noise term: %s" \
+        [dict get $report budget_mv] [dict get $report noise_limit_uv] [dict get $report noise_largest]]
     puts [format "  loop gain by hand: %.1f dB at tt, 27 C; least %.1f dB at %s; unity crossing %.0f kHz\
         and phase margin %.1f degrees at tt with a %g um supply capacitor" \
         [dict get $report loop_gain_tt_db] [dict get $report loop_gain_least_db] \

@@ -97,7 +97,7 @@ proc cabin::main {argv} {
 }
 
 apply {{dir} {
-    foreach f {spec ngspice corners characterise mos fit predict amplifier size proof report matching netlist layout loop startup guard} {
+    foreach f {spec ngspice corners characterise mos fit predict amplifier noise size proof report matching netlist layout loop startup startup_bench guard} {
         set path [file join $dir $f.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

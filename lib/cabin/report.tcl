@@ -151,6 +151,23 @@ proc cabin::report::loop_check {design values {tolerance_db 3.0}} {
     return $text
 }
 
+# The hand phase margin at tt against the loop bench's. The sized block misses the 10 degrees
+# (cabin:amplifier:sizing in signoff/pending), so a miss is printed, not raised.
+proc cabin::report::margin_check {design values {tolerance_deg 10.0}} {
+    if {![dict exists $design sizing amplifier phase_margin_tt_deg]} {
+        fail "design: sizing.amplifier.phase_margin_tt_deg: missing; run bin/cabin size"
+    }
+    set hand [dict get $design sizing amplifier phase_margin_tt_deg]
+    if {![dict exists $values {phase_margin tt}]} {
+        fail "the sign-off's table has no phase_margin at tt"
+    }
+    set bench [lindex [dict get $values {phase_margin tt}] 0]
+    set apart [expr {abs($bench - $hand)}]
+    return [format "phase margin at tt: %.2f degrees by hand, %.2f degrees on the loop bench, %.2f apart\
+        (at most %.1f)%s" $hand $bench $apart $tolerance_deg \
+        [expr {$apart > $tolerance_deg ? ", a miss listed in signoff/pending" : ""}]]
+}
+
 proc cabin::report::main {argv} {
     set options [cabin::options report $argv [dict create \
         -design [file join $::cabin::root build design bandgap.json] \
@@ -166,6 +183,7 @@ proc cabin::report::main {argv} {
     set prediction [dict get $design prediction]
     set values [values [dict get $options -values]]
     puts [loop_check $design $values]
+    puts [margin_check $design $values]
     set simulated [simulated $values [dict keys $prediction]]
     set crossings [cabin::corners::read [dict get $options -crossings]]
     set simulated [dict merge $simulated [crossings $crossings [dict get $options -netlist] \

@@ -823,6 +823,14 @@ proc cabin::size::run {options} {
         error_gain [error_gain $gain [dict get $point nvt] [dict get $point dvbe]]]
     set amplifier [cabin::amplifier::size $char [dict get $options -char] $trial $corners $mos $gains]
     set amplifier_report [dict get $amplifier report]
+
+    # noise of the same device groups at tt and 27 C, through the gains of their mismatch terms
+    set terms [dict get $amplifier_report terms_mv]
+    set referral [cabin::amplifier::referral $gains [dict get $trial hbt K] [dict get $terms sink_ratio] \
+        [dict get $terms load_ratio]]
+    set amplifier_report [dict merge $amplifier_report [cabin::noise::amplifier [dict get $amplifier design] \
+        [dict get $amplifier_report bias_tt] $referral [dict merge [dict get $corners $typical] {temp 27}] \
+        [dict get $options -root]]]
     puts "amplifier sized by gm/ID on R2/R1 [counts_text $trial]:"
     cabin::amplifier::print $amplifier_report [dict get $amplifier design]
     dict for {key value} [dict get $amplifier design] {

@@ -44,18 +44,19 @@ diode N5. A start-up circuit pulls PG and PC down while node A is low.
 `cabin size` sizes the core and the bypass branch from the specification and the tool's own
 characterisation of the kit (`doc/equations.md`, "Sizing"), and then the amplifier, the mirror,
 their cascodes and the supply capacitor by gm/ID from our own tables: the least gate area whose
-MOS matching terms (printed one by one) fit what the HBT and resistor terms leave of the 3.3 mV
-target, with the loop gain by hand above 68 dB and every device's room above its saturation
-voltage at every corner and temperature printed. The start-up keeps hand-picked sizes
-(`spec/startup.json`), and `signoff/pending` lists what is still open. The folded design is
-kept as a test case (`tests/cases/bandgap.folded.json`).
+MOS matching terms (printed one by one, each with the noise of the same device group at VREF
+from 10 Hz to 100 kHz beside it, `doc/equations.md`, "Amplifier noise") fit what the HBT and
+resistor terms leave of the 3.3 mV target, with the loop gain by hand above 68 dB and every
+device's room above its saturation voltage at every corner and temperature printed. The
+start-up keeps hand-picked sizes (`spec/startup.json`), and `signoff/pending` lists what is
+still open. The folded design is kept as a test case (`tests/cases/bandgap.folded.json`).
 
 | Command | Reads | Writes |
 |---|---|---|
 | `cabin characterise` | spec | `build/char/`: sweep tables (CSV), `fits.json` and the MOS Pelgrom constants in `mos.json`, with each fit's residual printed |
 | `cabin fit` | `build/char/` tables | `build/char/fits.json` again, without new sweeps |
 | `cabin predict -design D -corner C` | design, `build/char/`, corners of `signoff/bandgap.toml` | `build/predict/C.json`: VREF(T), box TC and the model-window flags |
-| `cabin size` | spec, `build/char/`, corners of `signoff/bandgap.toml` and `spec/crossings.toml`, `spec/startup.json` | `build/design/bandgap.json`: array, resistor counts, G, bypass tap and device, amplifier sizes, predicted box TC at every corner, matching terms, the leg C overshoot bound |
+| `cabin size` | spec, `build/char/`, corners of `signoff/bandgap.toml` and `spec/crossings.toml`, `spec/startup.json` | `build/design/bandgap.json`: array, resistor counts, G, bypass tap and device, amplifier sizes, predicted box TC at every corner, matching terms and beside them the noise of the same device groups from 10 Hz to 100 kHz (flicker and whole device, from `.noise` runs of one unit of each group at tt, 27 C under `build/run/noise_*`), the leg C overshoot bound |
 | `cabin proof` | design, `cells/bandgap.spice`, `build/char/` | prediction against ngspice on the schematic, and self-heating |
 | `cabin report` | `build/design/bandgap.json`, the sign-off's `spec/values.csv` and extracted netlist | predicted box TC beside the extracted block's at every corner, with the tc bench run on the extracted netlist at the two crossings of `spec/crossings.toml` |
 | `cabin matching` | netlist extracted by signoff, sizing terms of `build/design/bandgap.json` | `build/matching/split.json`: VREF sigma over 200 seeds for each device group, against the predicted terms |
@@ -72,6 +73,7 @@ kept as a test case (`tests/cases/bandgap.folded.json`).
                   # from the tc bench's table at tt, the prediction against the extracted
                   # block, and the unit tests
     make matching # VREF sigma by device group over 200 seeds on the extracted block (not in CI)
+    make loop-crossings  # the loop bench at the two crossings of spec/crossings.toml (not in CI)
 
 `make test` ends with the unit tests' line "N passed, N failed" (pytest runs just before
 them). `.ci/run` installs or checks every tool and runs `make test` with an empty HOME.
@@ -99,7 +101,7 @@ SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on
 | `spec/` | the specification, the two unlocked crossings, and the amplifier sizes picked by hand |
 | `cells/` | generated SPICE schematic (committed; the first line says so) |
 | `layout/` | KLayout Python glue |
-| `benches/` | ngspice decks that signoff runs, and `loop.tcl`, the loop-gain bench (a command bench that breaks the loop in the netlist signoff gives it). The tc, tc_wide and line decks also take a fresh operating point, and tc_wide solves its range along a second path, for the guard |
+| `benches/` | ngspice decks that signoff runs, and two command benches that run their own decks on the netlist signoff gives them: `loop.tcl`, the loop gain with the loop broken at PG, and `startup.tcl`, the ramp from all nodes at zero (`startup.sp`) and the DC path of VDD from 0 V (`startup_dc.sp`), judged point by point. The tc, tc_wide and line decks also take a fresh operating point, and tc_wide solves its range along a second path, for the guard |
 | `signoff/` | configuration, the locked copy of the limits, the pending list |
 | `scripts/` | `box_tc.py`, the box TC recomputed from a tc bench table with numpy |
 | `tests/` | tcltest suites, pytest cases, `cases/` (own inputs), `fixtures/` (tables recorded from sign-off runs), `faults/` |

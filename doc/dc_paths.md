@@ -75,11 +75,7 @@ figures were on the true curve (18.74 ppm/C at fast_cold). The failing build is 
 of 025eef8 that issue 17 reports, which ended SIGNOFF FAIL on tc_box; only its tc figures are
 known here.
 
-The fallback that remains is the first point of the startup bench's DC sweep of VDD from 0 V,
-where every device is off and the matrix is singular. There it finishes within about a minute
-and the sweep goes on from a point where every node is near 0 V. It stays on the pending list
-(`cabin:benches:dc_paths`) until the startup bench is rebuilt to judge its DC path point by
-point.
+That table predates the folded-cascode amplifier and the rebuilt startup bench below.
 
 In the run after, the guards found the sweeps of every corner on the true curve. The fresh
 operating points lay within 3 uV of the sweeps and the sweeps back within 0.9 uV (largest:
@@ -134,8 +130,10 @@ at fast_hot on the netlist of that clone) puts it in the amplifier: D1, O1 and P
 amplifier is a unit of the PG mirror, so PG, the tail current, O1 and N2 close a loop of their
 own beside the main one, and the folded-cascode amplifier that is to replace it should be
 checked for the same roughness. The recorded false path lies 1.3 mV and more off the true
-curve, so 0.5 mV still refuses it. The roughness stays on the pending list
-(`cabin:benches:dc_paths`).
+curve, so 0.5 mV still refuses it. With the folded cascode and `rshunt` the roughness has not come back: two clean clones of
+f3394d5 gave every figure of the spec step equal to four digits, and a third, of d00a52c, the
+same tc and line figures (line_regulation 0.0016 mV/V at fast_hot in all three), so its row is
+off the pending list.
 
 reltol=1e-6 was tried in every bench and in the tool (1e3e8b7) and left out again. On the
 netlist where the tc sweep at tt had left the true curve it stayed on it, but in a clean clone
@@ -180,6 +178,55 @@ bound is 3 V/V, or 30 mV for the bench's 10 mV steps. It refuses only gross jump
 20 mV jumps that the line bench once took at slow_cold with ngspice's default reltol would pass
 it. Such a path is caught only where it stays off at 3.3 V, by the fresh operating point. The steepest true step of the sized block is 0.006 mV (0.58 mV/V, fast_hot).
 
+## The startup bench
+
+The startup bench is a command bench (`benches/startup.tcl`) that runs two decks on the netlist
+signoff gives it. The first (`benches/startup.sp`) takes the operating point and then ramps the
+supply over 10 us from all nodes at zero, and gives t_settle_us, the ramp's and the operating
+point's largest VCE (vce_max_v) and leg C's overshoot. The second (`benches/startup_dc.sp`)
+takes the operating point again, then sweeps VDD from 0 V in 10 mV steps and writes VREF and the
+HBT collector nodes A, QB and C at every point. zero_state_error_pct is set only when every
+point of that path converged and is physical: VREF at most 1 mV above VDD, and no probed node
+more than 0.7 V outside the rails. Otherwise the bench prints why and leaves the figure out, so
+that the no_zero_state row fails at that corner, while the ramp's figures still count. Both
+decks switch ngspice's transient fallback off (`optran 0 1 1 0 10u 0`, which keeps `noopiter`,
+gmin stepping and source stepping), so a point that only the fallback could reach ends the run
+with an error instead of standing in the path.
+
+The fallback had to go. Below about 0.5 V every device of the core is off, and many nodes
+(VREF, the rppd units' internal nodes, the mirror and cascode drains) see only conductances far
+below the 1e-13 S at which ngspice's sparse solver treats a pivot as zero, the 1e-15 S of
+`rshunt` among them. Newton then fails at some points of the path, and ngspice falls back to a
+short transient (10 us by default) whose end it takes as the point. On the
+extracted block of a clean clone of d00a52c, ngspice had not finished the bench at tt after 30
+minutes and two other corners gave no value either, which took the sign-off's spec step to 1857 s
+and `make test` to 3914 s. Where it did
+finish, its end need not be a DC solution, and the path carries on from there.
+
+What we tried on the schematic of d00a52c, with the fallback left on unless said:
+
+| Change | Result |
+|---|---|
+| `itl2=1000` (Newton iterations a point), fallback off | path clean at tt, fast_hot, fast_hot_low, slow_hot_low and fast_devices_slow_passives, still failing at slow_cold, fast_cold and slow_devices_fast_passives; on the extracted block at tt the path had not finished after 17 minutes |
+| `pivtol=1e-18`, with and without `itl2=1000` | fallbacks at tt, slow_cold, fast_cold and slow_devices_fast_passives, the four corners tried |
+| 2 mV steps with `itl2=1000`, fallback off | fails at slow_cold, fast_cold and slow_devices_fast_passives, the three corners tried |
+| `abstol=1e-12 vntol=1e-6` for the sweep only | fallbacks at fast_cold, slow_cold and slow_devices_fast_passives |
+| `rshunt=1e12` | fallbacks at fast_cold and slow_cold, and the sweep at slow_hot_low aborted |
+| `klu` with `itl2=1000` | singular matrix at VREF and in the rppd units, run aborted at all four corners tried (at 0.04 V at tt) |
+| path started from a transient held at 0 V (no `reset`) | no fallback at tt, but the path ended 1.7 % below the operating point in a state that violates Kirchhoff's law: 7.0 uA through R1 into the Q2 array with QB at 10 mV. An operating point started from that state's node voltages returned to the true one |
+
+The last row shows that a path without the fallback is not proof by itself, which is why the
+bench also checks every point and compares the end with the operating point. Without the
+fallback and with ngspice's default of 50 iterations a point, the extracted block of a clean
+clone of d00a52c gave a complete path at fast_hot and fast_hot_low (0.0001 % and 0.0002 % from
+the operating point), and none at the other six corners, where a point had no solution
+("too many iterations without convergence"). Each corner took 2.5 to 10 minutes. The
+no_zero_state row stays on the pending list until a path converges at every corner. The ramp
+settled in 21.4 us (slow_hot_low) to 38.5 us (fast_hot_low) on the same netlist, and on the
+schematic without the start-up devices it never settled within its 200 us at tt, slow_cold,
+fast_cold and fast_hot, where the DC path of fast_hot ended 99 % below the operating point. So
+the planted fault `startup_removed` is caught by startup_time.
+
 ## Reproducible layout
 
 KLayout wrote the build time into the GDS header and every cell, so two builds of the same
@@ -201,6 +248,7 @@ marked `tool:`).
 | landing run of issue 10 (025eef8, CI) | 1329 s | | |
 | clean clone of 025eef8 on this machine, ended SIGNOFF FAIL | 2647 s | 1748 s | 396 s |
 | clean clone of 1485b5d on this machine, SIGNOFF OPEN | 1342 s | 221 s | 409 s |
+| clean clone of d00a52c on this machine, SIGNOFF OPEN | 3914 s | 1857 s | 572 s |
 
 Most of the time before went into the startup bench's fallback at fast_hot and fast_hot_low.
 A clean clone of ae21f10, which had the tolerances but neither `noopiter` nor the sweeps back,

@@ -201,19 +201,75 @@ and temperature, for the start-up sizing: 1.90 times, at 125 C, and 2.38 times f
 
 ## Amplifier and mirror
 
-`bin/cabin amplifier` sizes a cascoded error amplifier and mirror for the sized core from the gm/ID tables. It is a study: `bin/cabin size` keeps the hand-picked amplifier and computes only its loop gain by hand, with the expression below. Every searched size gets its width from the typical table at 27 C, and is then checked at every corner and at -40, 27 and 125 C with that corner's unit current and V(A).
+`bin/cabin size` sizes the folded-cascode amplifier, the cascoded mirror and their bias from the gm/ID tables (`lib/cabin/amplifier.tcl`). Each size gets its width from the typical table at 27 C and is then checked at every corner of the sign-off and of `spec/crossings.toml`, at -40, 27 and 125 C, with that point's unit current I and V(A) from the core's prediction. The tail carries 4 I, each folding sink 3 I (half the tail and one unit for its output branch), and each bias branch I.
 
 | Term of VREF's sigma | Expression |
 |---|---|
-| P3 against P2 | delta (I R2 + n VT) |
-| P1 against P2 | delta sqrt((1 + 1/K) / 2) (G + n VT / dVBE) n VT |
-| amplifier offset | (G + n VT / dVBE) sqrt(sigma_pair^2 + ((gm/ID)_load / (gm/ID)_pair sigma_load)^2) |
+| leg C mirror unit against leg B's | delta (I R2 + n VT) |
+| leg A against leg B | delta sqrt((1 + 1/K) / 2) E n VT |
+| input pair | E sigma_pair |
+| folding sinks | E (gm_sink / gm_pair) sigma_sink, with the three units of a side as one device |
+| PMOS load | E (gm_load / gm_pair) sigma_load |
 
-Here delta = sqrt(((gm/ID) A_VT)^2 + A_beta^2) / sqrt(W L) is the current mismatch of two mirror units, and sigma = sqrt(A_VT^2 + (A_beta / (gm/ID))^2) / sqrt(W L) the gate-voltage mismatch of two devices, both with our own Pelgrom constants. The MOS terms together are sized for the share that 1.75 mV leaves beside the resistor term. Where no size meets it, the least term found is taken and printed.
+Here E = G + n VT / dVBE is the gain from an input offset to VREF, delta = sqrt(((gm/ID) A_VT)^2 + A_beta^2) / sqrt(W L) is the current mismatch of two mirror units, and sigma = sqrt(A_VT^2 + (A_beta / (gm/ID))^2) / sqrt(W L) the gate-voltage mismatch of two devices, both with our own Pelgrom constants. The gm ratios carry the current ratio, since each sink carries 1.5 times a pair device's current and the load half of it. The terms together must stay within what the HBT and resistor terms leave of the 3.3 mV design target.
 
-The loop gain by hand, per unit leg, is T = A1 (gm/ID)_N2 I R1 (gm/ID)_P / ((gm/ID)_P + (gds/ID)_N2), with A1 = (gm/ID)_pair / ((gds/ID)_pair + (gds/ID)_load): a change of PG moves the unit current by gm_P and V(B) - V(A) by gm_P R1, and N2 drives the diode P0. It must reach 67 dB at every point. Every device must keep V* = 2 / (gm/ID) plus 0.1 V across it: the mirror units (whose VSD is VSG, set by the copies PB and PD), leg C's cascode below VDD - VSG - VREF, the pair above the larger of D1 and O1, the load, N2 and the cascode bias sink. Two limits come from our runs of the schematic rather than from the tables: the pair's gate area is held to 400 um2, because its body is on VDD and its gate-to-body capacitance couples the supply into node B, and the pole at PG, P0's gm against the gate capacitance of every unit on PG, is kept above 0.6 MHz. Among the sizes that pass, the least gate area is taken.
+The loop gain by hand is T = gm_P R1 gm_pair R_out. A rise of PG cuts every unit leg current by gm_P and moves V(B) - V(A) by gm_P R1, and the pair turns that into current at PG. R_out is the parallel of the folding side, (gm/gds)_fold / (gds_sink I_sink + gds_pair I_pair), and the load side, (gm/gds)_load_cascode / (gds_load I_branch). The input whose node falls more with the leg current goes to the load's diode side. T must reach 68 dB at every point (the loop bench's row is 66 dB).
 
-The compensation is a capacitor from O1 to VSS, chosen on our own loop-gain runs of the schematic at every corner (the loop bench's method): the smallest side of 100, 110 and 120 um that gives 45 degrees of phase margin, or else the one with the largest margin. A 10 um square from VDD to PG sits beside it.
+Every device that must stay saturated keeps V* / n + 2 kT/q plus 0.05 V across it, with V* = 2 / (gm/ID) and n = 1.3: the mirror units (whose VSD is the diode PD's VSG less the cascode's, raised by the cascode's body effect), the leg and tail cascodes below VREF and below the tail, the pair above the folding node, the sinks, the folding cascodes below PG, the load and its cascode. The cascodes' bodies sit on the rails, so their VSG or VGS is raised by 0.43 (PMOS) or 0.28 (NMOS) of their source-to-body voltage, fractions taken from our schematic runs. Of the sizes that meet the mismatch share and the loop gain, the least gate area whose devices all keep their margin is taken. Where none does, the one whose tightest device has the most room is taken and its shortfall printed.
+
+PG carries the dominant pole, set by the mirror gates and the capacitor from VDD to PG, and node B the next, R1 against the pair's gate capacitance. The capacitor is the smallest square cmim of 20 um to 80 um that leaves 60 degrees of phase margin by hand at every point, with the unity crossing at gm_P R1 gm_pair / (2 pi C_PG).
+
+## Amplifier noise
+
+The specification's stretch row asks at most 100 uVrms of VREF noise from 10 Hz to 100 kHz.
+`bin/cabin size` prints beside each MOS mismatch term the noise of the same device group at
+VREF in that band, at tt and 27 C, as flicker and as whole device noise (every source of the
+device, flicker and thermal), and stores them in `sizing.amplifier.flicker_uv` and
+`sizing.amplifier.device_noise_uv` of the design file, with the unit noise of each group in
+`noise_units` and the operating point in `bias_tt`.
+
+Each group's unit runs alone in a `.noise` deck (`cabin::noise::device_deck`): the devices as
+`cabin::netlist` instantiates them (sg13_hv_pmos or sg13_hv_nmos with w, l and ng; the three
+sink units of one side in parallel), body on source, the drain held at the group's VDS of the
+hand operating point, the gate at the VGS where a DC sweep of the gate gives the group's current,
+and the drain current through a 1 ohm transresistance as the output. ngspice's noise2 plot holds
+every source of the device integrated over the band. The sources that the kit's PSP model names
+`flicker` (two of them, channel and edge) are the flicker noise, and all sources together the
+whole device noise. A run whose sources do not add up to its onoise_total, whose drain current
+is more than 1 % off the target, or which has no flicker source fails.
+
+| Term | Unit noise, from 10 Hz to 100 kHz | At VREF |
+|---|---|---|
+| leg C mirror | u = sqrt(int Sid) / I of one mirror unit | sqrt(2) u (I R2 + n VT) |
+| leg A against B | the same u | sqrt(2) u sqrt((1 + 1/K) / 2) (G + n VT / dVBE) n VT |
+| pair | v = sqrt(int Sid) / gm of one pair device | sqrt(2) v (G + n VT / dVBE) |
+| sinks | v of the three sink units of one side | sqrt(2) v (G + n VT / dVBE) gm_sinks / gm_pair |
+| load | v of one load device | sqrt(2) v (G + n VT / dVBE) gm_load / gm_pair |
+
+The gains are those of the mismatch terms (`cabin::amplifier::referral`), where delta and sigma
+are the mismatch of two units or two sides: the noises of the two are independent, hence
+sqrt(2) times one unit's. The gains hold at DC, and so for the flicker noise, which lies well
+inside the loop's bandwidth. The terms go together in quadrature against the 100 uVrms.
+
+The hand terms leave one thing out: the leg B unit's noise reaches VREF through both mirror terms
+with one sign, and the hand terms add the two in quadrature. The test case `noise-schematic`
+(`tests/noise.test`) runs `.noise` on the whole schematic of the sized design at tt, 27 C, with
+the noise bench's source and 2 pF load, sums each group's devices in quadrature from the
+per-device sources of the noise2 plot, and asks hand and schematic to agree within 1.4 times,
+group by group, for flicker and for whole device noise. On the design of `make char size` in
+the work tree of this change (R2/R1 83/20, the same sizes as `cells/bandgap.spice`), in uVrms:
+
+| Group | flicker, hand | flicker, schematic | whole device, hand | whole device, schematic |
+|---|---|---|---|---|
+| mirror (P1 to P3; leg C 22.49 and A against B 4.23 by hand) | 22.89 | 25.54 | 46.91 | 51.57 |
+| pair (MA, MB) | 7.31 | 7.31 | 39.58 | 39.19 |
+| sinks (NFA, NFB) | 9.74 | 9.64 | 25.88 | 25.03 |
+| load (LA, LB) | 3.61 | 3.64 | 13.51 | 13.55 |
+| together | 26.17 | 28.54 (every device) | 67.97 | 70.75 (the four groups) |
+
+The schematic's whole output noise was 92.09 uVrms, of which the HBTs, the resistors and the
+other MOS devices gave 58.95 uVrms, nearly all of it white. So at tt the flicker noise of these
+groups is not most of the noise; the white noise of the core and of the same devices is.
 
 ## Self-heating
 
