@@ -10,7 +10,7 @@ GDS     := build/gds/bandgap.gds
 TC_RUN  := build/signoff/bandgap/spec
 SEEDS   ?= 200
 
-.PHONY: all spec char size netlist layout proof signoff box report matching loop-crossings unit test clean
+.PHONY: all spec char size netlist layout proof signoff box report matching naming loop-crossings unit test clean
 
 all: spec char size netlist layout
 
@@ -56,6 +56,12 @@ report: signoff
 # leaves it out.
 matching:
 	$(CABIN) matching -seeds $(SEEDS)
+
+# Every bench at every corner, each planted fault's copy on the bench of its row, and 120 fresh
+# Monte Carlo seeds, on six fresh extractions each, compared figure by figure. About an hour
+# and a half on 8 cores, so make test leaves it out.
+naming: all
+	$(CABIN) naming
 
 # Loop bench at the two unlocked crossings of spec/crossings.toml, on the netlist that the last
 # signoff run extracted; outside make test

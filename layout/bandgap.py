@@ -15,7 +15,7 @@ from route import Floorplan, row_of  # noqa: E402
 MOS_CELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 TRACK_ORDER = ["VDD", "VSS", "PG", "PC", "NS", "NCAS", "HA", "HB", "HC", "HT", "A", "B", "TAIL", "FA", "FB", "XA",
                "LHA", "LHB", "X", "VREF", "TAP", "QB", "C"]
-LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "PC", "TAIL", "FA", "FB", "XA", "X", "TAP"]
+LABELS = ["VDD", "VSS", "VREF", "A", "B", "QB", "C", "PG", "PC", "NS", "NCAS", "TAIL", "FA", "FB", "XA", "X", "TAP"]
 
 # model of each MOS role, as the netlist connects its body
 ROLES = {

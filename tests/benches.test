@@ -93,6 +93,16 @@ test bench-mc {VREF in mV at 27 C} -body {
     near [lindex [cabin::ngspice::figures $figures vref_mv] 0] 1000 0.01
 } -result 1
 
+test bench-mc-guard {the mc bench's guard passes a sample that converged and refuses one from the fallback} -body {
+    bench mc tests/cases/standin_bandgap.spice
+    set passed [cabin::guard::run mc [cabin::ngspice::folder bench_mc] run.out]
+
+    # The tool's own runner refuses the fallback as well, so the run's log is read after it
+    set fell [catch {bench mc tests/cases/standin_fallback.spice}]
+    list $passed $fell [catch {cabin::guard::run mc [cabin::ngspice::folder bench_mc] run.out} message] \
+        [string match "*transient fallback (1 times)*" $message]
+} -result {{mc_fallbacks 0} 1 1 1}
+
 # VCE maximum picks the largest collector node in every order
 foreach {order va vqb vc} {
     a-largest 0.9 0.5 0.6

@@ -202,6 +202,25 @@ test guard-bench-unknown {a bench without a guard fails} -body {
     verdict psrr [case guard_smooth.txt] guard_op_27c.txt
 } -match glob -result {refused {no guard for bench 'psrr'*}}
 
+# Monte Carlo samples, one operating point a run
+
+test guard-mc-fallback {a sample whose operating point came from the transient fallback is refused} -body {
+    set folder [makeDirectory guard_mc_fallback]
+    file copy -force [case guard_log_fallback.txt] [file join $folder run.log]
+    list [catch {cabin::guard::run mc $folder run.log} message] [string match "*transient fallback (1 times)*" $message]
+} -result {1 1}
+
+test guard-mc-gmin {a sample that gmin stepping solved passes} -body {
+    set folder [makeDirectory guard_mc_gmin]
+    file copy -force [case guard_log_gmin.txt] [file join $folder run.log]
+    cabin::guard::run mc $folder run.log
+} -result {mc_fallbacks 0}
+
+test guard-mc-no-log {a sample without a log fails} -body {
+    set folder [makeDirectory guard_mc_none]
+    list [catch {cabin::guard::run mc $folder run.log} message] [string match "*no log of the run" $message]
+} -result {1 1}
+
 # The steepest step and the largest disagreement, whichever comes first
 
 test guard-steepest-first {the steeper step first} -body {

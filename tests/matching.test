@@ -159,6 +159,11 @@ test matching-failed-run {a run that fails stops the command naming its folder} 
     failure {cabin::matching::measure resistor 1 $bare [cabin::proof::bench_body benches/mc.sp] $scratch}
 } -match glob -result [list {CABIN NGSPICE} "[file join $scratch build run matching_resistor_1]: *"]
 
+test matching-fallback {a sample whose operating point came from the transient fallback stops the command} -body {
+    failure {cabin::matching::measure all 1 tests/cases/standin_fallback.spice \
+        [cabin::proof::bench_body benches/mc.sp] $scratch}
+} -match glob -result [list {CABIN NGSPICE} "[file join $scratch build run matching_all_1]: Note: Transient op started"]
+
 test matching-json {the split file is JSON with a null ratio where a term is zero} -body {
     set row [dict create group mos sections {mos_tt_mismatch res_typ cap_typ hbt_typ} seeds 3 \
         mean_mv 1044 lowest_mv 1041 highest_mv 1047 sigma_mv 3 stderr_mv 1.2 term_mv 0 \

@@ -30,6 +30,14 @@ test report-values-short {a line with a field missing fails} -body {
     failure {cabin::report::values tests/cases/report_values_short.csv}
 } -result {tests/cases/report_values_short.csv: line 2: 4 fields, expected 5}
 
+test report-values-header {a table with another header fails} -body {
+    failure {cabin::report::values tests/cases/report_values_header.csv}
+} -result {tests/cases/report_values_header.csv: header is not 'row,where,value,unit,netlist'}
+
+test report-values-twice {a row given twice at one place fails} -body {
+    failure {cabin::report::values tests/cases/report_values_twice.csv}
+} -result {tests/cases/report_values_twice.csv: line 3: tc_box at tt given twice}
+
 test report-values-missing {a missing table fails} -body {
     failure {cabin::report::values tests/cases/no_such_values.csv}
 } -result {tests/cases/no_such_values.csv: missing; run the sign-off first}

@@ -55,7 +55,7 @@ proc cabin::options {command argv defaults} {
 proc cabin::usage {} {
     return "usage: cabin spec FILE | cabin characterise ... | cabin fit ... | cabin predict ...\
         | cabin size ... | cabin proof ... | cabin report ... | cabin matching ... | cabin netlist ...\
-        | cabin layout ... | cabin equilibria ... | cabin guard ..."
+        | cabin layout ... | cabin equilibria ... | cabin guard ... | cabin naming ..."
 }
 
 proc cabin::dispatch {argv} {
@@ -67,7 +67,7 @@ proc cabin::dispatch {argv} {
             }
             puts [spec::json [spec::read [lindex $argv 0]]]
         }
-        characterise - fit - predict - size - proof - report - matching - netlist - layout - guard {
+        characterise - fit - predict - size - proof - report - matching - netlist - layout - guard - naming {
             if {[info commands ::cabin::${command}::main] eq ""} {
                 error "$command: not built"
             }
@@ -97,7 +97,7 @@ proc cabin::main {argv} {
 }
 
 apply {{dir} {
-    foreach f {spec ngspice corners characterise mos fit predict amplifier noise size proof report matching netlist layout loop startup startup_bench guard} {
+    foreach f {spec ngspice corners characterise mos fit predict amplifier noise size proof report matching netlist layout loop startup startup_bench guard naming} {
         set path [file join $dir $f.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

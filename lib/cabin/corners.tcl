@@ -20,8 +20,10 @@ proc cabin::corners::value {path number text} {
     return $value
 }
 
-# Corners as a dict of name to {process res cap hbt vdd temp}, in the order the files give
-proc cabin::corners::read {path {root ""}} {
+# Every [[TABLE]] of a configuration and the files it includes, in the order the files give, as
+# a list of dicts of key to value. Strings and numbers are read; any other value (an array) is
+# kept as its text, except in a corner, where it fails.
+proc cabin::corners::tables {path table {root ""}} {
     variable keys
     if {$root eq ""} {
         set root $::cabin::root
@@ -32,10 +34,10 @@ proc cabin::corners::read {path {root ""}} {
     }
     set lines [split [cabin::slurp $full] \n]
 
-    set corners {}
+    set found {}
     set current ""
     set inside 0
-    set table ""
+    set name ""
     set number 0
     foreach line $lines {
         incr number
@@ -46,35 +48,47 @@ proc cabin::corners::read {path {root ""}} {
         }
         if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> name]} {
             if {$inside} {
-                set corners [close_corner $path $corners $current]
+                lappend found $current
             }
             set current ""
-            set table $name
-            set inside [expr {$line eq {[[corner]]}}]
+            set inside [expr {$line eq "\[\[$table\]\]"}]
             continue
         }
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key text]} {
-            if {$inside || $table eq ""} {
+            if {$inside || $name eq ""} {
                 fail "$path: line $number: cannot read '$line'"
             }
             continue
         }
-        if {$table eq "" && $key eq "include"} {
+        if {$name eq "" && $key eq "include"} {
             foreach include [regexp -all -inline {"[^"]*"} $text] {
-                set corners [dict merge $corners \
-                    [read [string trim $include \"] $root]]
+                lappend found {*}[tables [string trim $include \"] $table $root]
             }
             continue
         }
         if {!$inside} {
             continue
         }
-        if {$key ni $keys} {
+        set text [string trim $text]
+        if {$table eq "corner" && $key ni $keys} {
             fail "$path: line $number: corner key '$key' is not one of $keys"
         }
-        dict set current $key [value $path $number [string trim $text]]
+        if {$table ne "corner" && ![regexp {^"[^"\\]*"$} $text] && [cabin::number $text] eq ""} {
+            dict set current $key $text
+            continue
+        }
+        dict set current $key [value $path $number $text]
     }
     if {$inside} {
+        lappend found $current
+    }
+    return $found
+}
+
+# Corners as a dict of name to {process res cap hbt vdd temp}, in the order the files give
+proc cabin::corners::read {path {root ""}} {
+    set corners {}
+    foreach current [tables $path corner $root] {
         set corners [close_corner $path $corners $current]
     }
     return $corners

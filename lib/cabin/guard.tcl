@@ -38,6 +38,12 @@ namespace eval cabin::guard {
 
     # Where the sweep's variable lands on a point given in the deck
     variable snap 1e-6
+
+    # Benches of one operating point a run, which is refused when it came from the fallback.
+    # On the extracted block of 975923d one Monte Carlo sample (MOS mismatch, seed 6073) failed
+    # gmin stepping, and the fallback ended at 1.0867 V with A and B 12 mV apart, while a
+    # transient from zero settles at 1.0429 V.
+    variable operating {mc}
 }
 
 proc cabin::guard::fail {message} {
@@ -46,8 +52,9 @@ proc cabin::guard::fail {message} {
 
 proc cabin::guard::bench {name} {
     variable benches
+    variable operating
     if {![dict exists $benches $name]} {
-        fail "no guard for bench '$name', expected one of [join [dict keys $benches] {, }]"
+        fail "no guard for bench '$name', expected one of [join [concat [dict keys $benches] $operating] {, }]"
     }
     return [dict get $benches $name]
 }
@@ -217,8 +224,22 @@ proc cabin::guard::check {bench path op_path log again_paths} {
     return $figures
 }
 
+# A run of one operating point, from its log
+proc cabin::guard::operating {bench log} {
+    set count [fallbacks $log]
+    if {$count > 0} {
+        fail "$log: the operating point came from ngspice's transient fallback ($count times), so it\
+            need not be a DC solution"
+    }
+    return [dict create ${bench}_fallbacks 0]
+}
+
 # The run of BENCH in FOLDER, with the file names of its deck
 proc cabin::guard::run {bench folder log} {
+    variable operating
+    if {$bench in $operating} {
+        return [operating $bench [file join $folder $log]]
+    }
     set guard [cabin::guard::bench $bench]
     return [check $bench [file join $folder [dict get $guard table]] \
         [file join $folder vref_op.txt] [file join $folder $log] \

@@ -34,6 +34,9 @@ proc cabin::report::values {path} {
         if {[cabin::number $value] eq ""} {
             fail "$path: line $number: '$value' is not a number"
         }
+        if {[dict exists $values [list $row $where]]} {
+            fail "$path: line $number: $row at $where given twice"
+        }
         dict set values [list $row $where] [list $value $netlist]
     }
     return $values

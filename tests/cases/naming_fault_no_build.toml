@@ -1,0 +1,8 @@
+[[spec]]
+name = "tc_box"
+figure = "tc.tc_ppm"
+
+[[fault]]
+name = "short"
+patch = "tests/faults/ptat_resistor_short.patch"
+fails = "spec:tc_box"

@@ -62,7 +62,8 @@ still open. The folded design is kept as a test case (`tests/cases/bandgap.folde
 | `cabin matching` | netlist extracted by signoff, sizing terms of `build/design/bandgap.json` | `build/matching/split.json`: VREF sigma over 200 seeds for each device group, against the predicted terms |
 | `cabin netlist` | design | `cells/bandgap.spice` |
 | `cabin layout` | design | `build/gds/bandgap.gds` |
-| `cabin guard -bench B [-dir D] [-log L]` | a run folder of the tc, tc_wide or line bench (default `$SIGNOFF_DIR`, log `run.log`) | the guard's figures, or exit 1 when the sweep left the true curve (`doc/dc_paths.md`); signoff runs it after each run of those benches |
+| `cabin guard -bench B [-dir D] [-log L]` | a run folder of the tc, tc_wide, line or mc bench (default `$SIGNOFF_DIR`, log `run.log`) | the guard's figures, or exit 1 when the sweep left the true curve or an operating point came from ngspice's transient fallback (`doc/dc_paths.md`); signoff runs it after each run of those benches |
+| `cabin naming [-extractions N] [-seeds N] [-benches B,...] [-faults F,...]` | `signoff/bandgap.toml`, the built design and layout | `build/naming/`: every bench at every corner on N fresh extractions (6 by default), each planted fault's copy on the bench of its row, and fresh Monte Carlo seeds (120), compared figure by figure; exit 1 when a figure differs beyond four digits (line regulation 1e-4 mV/V), a row has no value, a guard refuses or a run needed the transient fallback |
 | `cabin equilibria [-netlist N]` | design (or netlist N), corners tt, slow_cold and fast_cold of `signoff/bandgap.toml` | `build/equilibria/equilibria.json`: the equilibria with PG broken at the leg gates, with and without the start-up |
 
 ## Set-up
@@ -74,6 +75,7 @@ still open. The folded design is kept as a test case (`tests/cases/bandgap.folde
                   # block, and the unit tests
     make matching # VREF sigma by device group over 200 seeds on the extracted block (not in CI)
     make loop-crossings  # the loop bench at the two crossings of spec/crossings.toml (not in CI)
+    make naming   # every bench and planted fault on six fresh extractions (not in CI)
 
 `make test` ends with the unit tests' line "N passed, N failed" (pytest runs just before
 them). `.ci/run` installs or checks every tool and runs `make test` with an empty HOME.

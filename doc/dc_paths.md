@@ -98,6 +98,15 @@ at that corner instead of taking a false figure. The guard refuses a run when
   more than 0.5 mV from the sweep at any point or leaves a point out,
 - or a table or the operating point is missing, empty, garbled or off the sweep's grid.
 
+The mc bench has one operating point a run and no sweep to hold it against, so its guard only
+refuses a sample whose log shows the transient fallback. On the extracted block of 975923d one
+group-wise sample (MOS mismatch, seed 6073) failed gmin stepping, and the fallback ended at
+1.0867 V with A and B 12 mV apart, which no working loop allows. A transient from zero settles
+at 1.0429 V there, so one such sample among the sign-off's 40 would have doubled mc_sigma. A
+refused sample sets no figure, and the mc_sigma row then fails for want of its 40 samples.
+`make matching` runs its samples through the tool's own runner, which fails any run whose log
+shows the fallback (`matching-fallback`).
+
 The tc_wide sweep that sets the figures runs from 175 C down to -55 C, because a fresh operating
 point at -55 C is the hardest of all. In one clean clone of cdd0316 it came from the fallback at
 slow_cold, the sweep followed a false path (215.86 ppm/C against 204.21 ppm/C) and the guard
