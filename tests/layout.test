@@ -53,4 +53,28 @@ test layout-reproducible {two builds of one design in two folders are equal byte
     list [expr {[string length [lindex $bytes 0]] > 100000}] [string equal {*}$bytes]
 } -result {1 1}
 
+# Benches probe inner nets by the names of the top cell's labels, and the extraction names every
+# other net piece anew on each run, so each probed net, NS and NCAS among them, carries a label
+test layout-labels {every probed net is labelled in the top cell} -body {
+    set path [cabin::layout::write tests/cases/bandgap.folded.json build/tests/layout_labels/bandgap.gds]
+    set script [makeFile {
+import pya
+layout = pya.Layout()
+layout.read(path)
+top = layout.top_cell()
+names = set()
+for index in layout.layer_indexes():
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            names.add(shape.text_string)
+print(" ".join(sorted(names)))
+} layout_labels.py]
+    set found [exec klayout -b -r $script -rd path=$path]
+    lmap net {VDD VSS VREF A B QB C PG PC NS NCAS TAIL FA FB XA X} {
+        expr {$net in $found ? [continue] : $net}
+    }
+} -cleanup {
+    file delete -force build/tests/layout_labels
+} -result {}
+
 cleanupTests

@@ -132,6 +132,28 @@ foreach {name first second widest} {
     } -result [list $widest 0.80]
 }
 
+test naming-compare-figures {each figure is reported with its lowest and highest value, either draw higher} -body {
+    list [dict get [cabin::naming::compare [draws {{tc_box tt} 8.2} {{tc_box tt} 8.1}]] figures] \
+        [dict get [cabin::naming::compare [draws {{tc_box tt} 8.1} {{tc_box tt} 8.2}]] figures]
+} -result {{{tc_box tt 8.1 8.2 2}} {{tc_box tt 8.1 8.2 2}}}
+
+# Report
+
+test naming-text-pass {a passing case prints its guard runs and every figure} -body {
+    set result [cabin::naming::compare [draws {{tc_box tt} 8.12316} {{tc_box tt} 8.12316}]]
+    set case [dict merge $result [dict create case block benches {tc line} draws 2 guarded 16 \
+        refusals 0 fallbacks 0 problems {}]]
+    cabin::naming::text [list $case]
+} -result {pass block: tc, line on 2 extractions, 1 figures, widest spread 0 of its tolerance (tc_box at tt), guard passed on 16 runs, 0 fallbacks
+         tc_box at tt: 8.12316 (2 draws)}
+
+test naming-text-refused {a refusal fails the case and is counted against the guarded runs} -body {
+    set result [cabin::naming::compare [draws {{tc_box tt} 8.1} {{tc_box tt} 8.2}]]
+    set case [dict merge $result [dict create case block benches tc draws 2 guarded 16 \
+        refusals 1 fallbacks 0 problems {{extraction 2: tc at tt: a false DC path}}]]
+    split [cabin::naming::text [list $case]] \n
+} -result {{FAIL block: tc on 2 extractions, 1 figures, widest spread 122 of its tolerance (tc_box at tt), guard refused 1 of 16 runs, 0 fallbacks} {       extraction 2: tc at tt: a false DC path} {         tc_box at tt: 8.1 to 8.2 (2 draws)}}
+
 # Rows without any value
 
 test naming-absent {a row without a value at a corner in every draw fails unless it is open} -body {
@@ -170,9 +192,9 @@ test naming-refusals {a false path and a sample from the fallback are refused, a
     file mkdir [file join $spec mc tt_sample_1]
     file copy -force [case guard_log_fallback.txt] [file join $spec mc tt_sample_1 run.log]
     set found [cabin::naming::refusals $spec {tc line mc}]
-    list [llength $found] [string match "tc at fast_cold: *false DC path*" [lindex $found 0]] \
+    list [cabin::naming::guarded_runs $spec {tc line mc}] [llength $found] [string match "tc at fast_cold: *false DC path*" [lindex $found 0]] \
         [string match "mc at tt_sample_1: *transient fallback*" [lindex $found 1]]
-} -result {2 1 1}
+} -result {3 2 1 1}
 
 # Extracted netlists
 

@@ -108,9 +108,9 @@ proc cabin::naming::tolerance {row size} {
 }
 
 # Values of several draws against each other. DRAWS is a list of {label values}. Returns a dict
-# with the number of figures compared, the widest spread as a fraction of its tolerance, where
-# it falls and what it spans, and the problems: a figure that some draws lack, and a spread
-# beyond its tolerance.
+# with the number of figures compared, each figure as {row where lowest highest draws}, the
+# widest spread as a fraction of its tolerance, where it falls and what it spans, and the
+# problems: a figure that some draws lack, and a spread beyond its tolerance.
 proc cabin::naming::compare {draws} {
     if {[llength $draws] < 2} {
         fail "[llength $draws] draw, a comparison needs at least two"
@@ -122,6 +122,7 @@ proc cabin::naming::compare {draws} {
         }
     }
     set problems {}
+    set figures {}
     set widest [dict create ratio 0.0 key {} spread 0.0 tolerance 0.0]
     foreach key [lsort [dict keys $keys]] {
         lassign $key row where
@@ -142,6 +143,7 @@ proc cabin::naming::compare {draws} {
         set lowest [tcl::mathfunc::min {*}$numbers]
         set highest [tcl::mathfunc::max {*}$numbers]
         set spread [expr {$highest - $lowest}]
+        lappend figures [list $row $where $lowest $highest [llength $numbers]]
         set allowed [tolerance $row [expr {max(abs($lowest), abs($highest))}]]
         set ratio [expr {$spread == 0 ? 0.0 : ($allowed > 0 ? $spread / $allowed : Inf)}]
         if {$ratio > [dict get $widest ratio] || [dict get $widest key] eq ""} {
@@ -153,7 +155,7 @@ proc cabin::naming::compare {draws} {
                 $row $where $lowest $highest [llength $numbers] $spread $allowed]
         }
     }
-    return [dict create compared [dict size $keys] widest $widest problems $problems]
+    return [dict create compared [dict size $keys] figures $figures widest $widest problems $problems]
 }
 
 # Problems of a row that has no value at a corner in any draw, unless the row is open
@@ -282,12 +284,24 @@ proc cabin::naming::draws {root config benches folder label count extra} {
     return $done
 }
 
-# Guard refusals and logs with the transient fallback of each draw, as two lists of problems
+# Run folders of the guarded benches under a draw's spec folder
+proc cabin::naming::guarded_runs {spec guarded} {
+    set count 0
+    foreach bench $guarded {
+        incr count [llength [glob -nocomplain -type d -directory [file join $spec $bench] *]]
+    }
+    return $count
+}
+
+# Guard refusals and logs with the transient fallback of each draw, as two lists of problems,
+# and the number of guarded runs judged
 proc cabin::naming::troubles {draws guarded} {
     set refused {}
     set fell {}
+    set judged 0
     foreach one $draws {
         set spec [file join [dict get $one out] spec]
+        incr judged [guarded_runs $spec $guarded]
         foreach reason [refusals $spec $guarded] {
             lappend refused "[dict get $one label]: $reason"
         }
@@ -295,7 +309,7 @@ proc cabin::naming::troubles {draws guarded} {
             lappend fell "[dict get $one label]: [lindex $pair 0] ([lindex $pair 1] times)"
         }
     }
-    return [list $refused $fell]
+    return [list $refused $fell $judged]
 }
 
 # Judges the draws of one case: figures equal to four digits, every row with a value or open,
@@ -305,10 +319,10 @@ proc cabin::naming::judge {label draws setup benches open} {
     set result [compare $pairs]
     set problems [dict get $result problems]
     lappend problems {*}[absent $pairs [dict get $setup rows] $benches [dict get $setup corners] $open]
-    lassign [troubles $draws [dict get $setup guarded]] refused fell
+    lassign [troubles $draws [dict get $setup guarded]] refused fell judged
     lappend problems {*}$refused {*}$fell
     return [dict merge $result [dict create case $label benches $benches draws [llength $draws] \
-        refusals [llength $refused] fallbacks [llength $fell] problems $problems]]
+        guarded $judged refusals [llength $refused] fallbacks [llength $fell] problems $problems]]
 }
 
 # Each fault's patch applied to a copy of the project, with its build run
@@ -417,7 +431,7 @@ proc cabin::naming::run {args} {
             lappend done $result
             incr given $samples
         }
-        lassign [troubles $done [dict get $setup guarded]] refused fell
+        lassign [troubles $done [dict get $setup guarded]] refused fell judged
         set problems [concat $refused $fell]
         foreach one $done {
             set given [llength [lsearch -all -index 0 [dict keys [dict get $one values]] vce_mc]]
@@ -430,7 +444,8 @@ proc cabin::naming::run {args} {
             lappend problems "no Monte Carlo sample printed VREF"
         }
         lappend cases [dict create case mc benches mc draws [llength $done] compared [lindex $range 0] \
-            range [lrange $range 1 2] refusals [llength $refused] fallbacks [llength $fell] problems $problems]
+            range [lrange $range 1 2] guarded $judged refusals [llength $refused] fallbacks [llength $fell] \
+            problems $problems]
     }
 
     # Planted faults, each on the bench of its row
@@ -445,26 +460,37 @@ proc cabin::naming::run {args} {
     return $cases
 }
 
+# The run's report: a verdict line for each case, its problems, and then each figure with its
+# lowest and highest value over the draws
 proc cabin::naming::text {cases} {
     set lines {}
     foreach one $cases {
         set problems [dict get $one problems]
         set verdict [expr {[llength $problems] ? "FAIL" : "pass"}]
+        set guard [expr {[dict get $one refusals] ? "refused [dict get $one refusals] of" : "passed on"}]
+        set guard "guard $guard [dict get $one guarded] runs"
         if {[dict get $one case] eq "mc"} {
             set range [dict get $one range]
             set spread [expr {[llength $range] ? [format "VREF %.2f to %.2f mV" {*}$range] : "no VREF"}]
-            lappend lines [format "%-4s mc: %s samples in %d draws, %s" $verdict \
-                [dict get $one compared] [dict get $one draws] $spread]
+            lappend lines [format "%-4s mc: %s samples in %d draws, %s, %s, %d fallbacks" $verdict \
+                [dict get $one compared] [dict get $one draws] $spread $guard [dict get $one fallbacks]]
         } else {
             set widest [dict get $one widest]
             set where [expr {[llength [dict get $widest key]] ? [join [dict get $widest key] { at }] : "-"}]
-            lappend lines [format "%-4s %s: %s on %d extractions, %d figures, widest spread %.3g of its tolerance (%s), %d guard refusals, %d fallbacks" \
+            lappend lines [format "%-4s %s: %s on %d extractions, %d figures, widest spread %.3g of its tolerance (%s), %s, %d fallbacks" \
                 $verdict [dict get $one case] [join [dict get $one benches] {, }] [dict get $one draws] \
-                [dict get $one compared] [dict get $widest ratio] $where [dict get $one refusals] \
-                [dict get $one fallbacks]]
+                [dict get $one compared] [dict get $widest ratio] $where $guard [dict get $one fallbacks]]
         }
         foreach problem $problems {
             lappend lines "       $problem"
+        }
+        if {[dict exists $one figures]} {
+            foreach figure [dict get $one figures] {
+                lassign $figure row where lowest highest count
+                set value [expr {$lowest == $highest ? [format %.7g $lowest] \
+                    : [format "%.7g to %.7g" $lowest $highest]}]
+                lappend lines "         $row at $where: $value ($count draws)"
+            }
         }
     }
     return [join $lines \n]

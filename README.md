@@ -63,7 +63,7 @@ still open. The folded design is kept as a test case (`tests/cases/bandgap.folde
 | `cabin netlist` | design | `cells/bandgap.spice` |
 | `cabin layout` | design | `build/gds/bandgap.gds` |
 | `cabin guard -bench B [-dir D] [-log L]` | a run folder of the tc, tc_wide, line or mc bench (default `$SIGNOFF_DIR`, log `run.log`) | the guard's figures, or exit 1 when the sweep left the true curve or an operating point came from ngspice's transient fallback (`doc/dc_paths.md`); signoff runs it after each run of those benches |
-| `cabin naming [-extractions N] [-seeds N] [-benches B,...] [-faults F,...]` | `signoff/bandgap.toml`, the built design and layout | `build/naming/`: every bench at every corner on N fresh extractions (6 by default), each planted fault's copy on the bench of its row, and fresh Monte Carlo seeds (120), compared figure by figure; exit 1 when a figure differs beyond four digits (line regulation 1e-4 mV/V), a row has no value, a guard refuses or a run needed the transient fallback |
+| `cabin naming [-extractions N] [-seeds N] [-benches B,...] [-faults F,...]` | `signoff/bandgap.toml`, the built design and layout | `build/naming/`: every bench at every corner on N fresh extractions (6 by default), each planted fault's copy on the bench of its row, and fresh Monte Carlo seeds (120), compared figure by figure, each figure printed with its lowest and highest value and each case with its guarded runs; exit 1 when a figure differs beyond four digits (line regulation 1e-4 mV/V), a row has no value, a guard refuses or a run needed the transient fallback |
 | `cabin equilibria [-netlist N]` | design (or netlist N), corners tt, slow_cold and fast_cold of `signoff/bandgap.toml` | `build/equilibria/equilibria.json`: the equilibria with PG broken at the leg gates, with and without the start-up |
 
 ## Set-up
