@@ -58,8 +58,8 @@ matching:
 	$(CABIN) matching -seeds $(SEEDS)
 
 # Every bench at every corner, each planted fault's copy on the bench of its row, and 120 fresh
-# Monte Carlo seeds, on six fresh extractions each, compared figure by figure. About an hour
-# and a half on 8 cores, so make test leaves it out.
+# Monte Carlo seeds, on six fresh extractions each, compared figure by figure. 6746 s for
+# dc6dd22 on 6 to 8 cores, so make test leaves it out.
 naming: all
 	$(CABIN) naming
 

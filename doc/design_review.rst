@@ -340,3 +340,54 @@ Findings after the sized block
      - The start-up's off-state current at PG is printed by the start-up check at ff and
        125 C and held below 0.3 nA.
      - ``tests/startup.test``; tc bench at the hot corners.
+
+Findings of the net-naming repair
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR24
+     - Nodesets cannot make a bench independent of net naming: with ``noopiter`` every
+       operating point starts in dynamic gmin stepping, which resets every node to zero and
+       adds a large conductance to ground, and NS and NCAS were not labelled, so their names
+       changed from extraction to extraction. Renamed copies of one extracted netlist gave
+       equal figures in the failing cases, so only real extractions test a bench.
+     - medium
+     - NS and NCAS are labelled in the layout, as A, B, C, PG, PC and X are. Benches are tested
+       on fresh extractions, not on renamed copies: ``make naming`` runs every bench at every
+       corner and each planted fault's copy on the bench of its row on six distinct
+       extractions each, and fails on a spread beyond four digits, a guard refusal or a run
+       with the transient fallback. No nodesets were added. Without ``noopiter`` the plain
+       Newton solve converged at none of 1188 fresh operating points on 33 extractions of the
+       GDS of 975923d, so each would go on to gmin stepping anyway, and the line failure at
+       slow_hot_low was not met again: not on 9 extractions of that GDS replayed through the
+       tc, tc_wide, line, psrr and noise decks at every corner, nor on the 6 extractions of
+       the robustness run of dc6dd22, which passed (``doc/dc_paths.md``, "Net names of the
+       extraction"). No bench was changed, since no failing case was left to mend it
+       against.
+     - ``make naming`` (``tests/naming.test`` on the comparison, the guard re-run, the
+       fallback search and a missing or garbled netlist); ``layout-labels`` in
+       ``tests/layout.test`` (every probed net, NS and NCAS among them, labelled).
+   * - DR32
+     - The Monte Carlo bench took every operating point as it came. On the extracted block of
+       975923d at tt, one of 360 group-wise samples (MOS mismatch, seed 6073) failed gmin
+       stepping, and the transient fallback ended at 1.0867 V with A and B 12 mV apart, which
+       no working loop allows; a transient from zero settles at 1.0429 V. One such sample
+       among 40 raises mc_sigma from about 3.5 mV to about 7.8 mV.
+     - high
+     - The mc bench runs ``bin/cabin guard -bench mc`` after each sample, which refuses a
+       sample whose log shows the transient fallback and prints ``mc_fallbacks``; the refused
+       sample sets no figure, so mc_sigma fails for want of its 40 samples. ``make matching``
+       fails any sample run whose log shows the fallback. The robustness run draws 120 fresh
+       seeds at tt with every mismatch section on, on six extractions, and fails if any needs
+       the fallback. The sample of seed 6073 gave 1042.87 mV on each of 10 fresh extractions
+       of the GDS of 975923d, with and without ``noopiter``.
+     - ``guard-mc-*`` in ``tests/guard.test``, ``bench-mc-guard``, ``matching-fallback``;
+       ``make naming``.

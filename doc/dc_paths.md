@@ -250,6 +250,84 @@ devices and parasitics whose net pieces carry other names (`a__label5xt33` in on
 and guards above therefore have to hold for any naming (pending row `cabin:benches:dc_paths`,
 marked `tool:`).
 
+## Net names of the extraction
+
+signoff's extraction names the net pieces of one GDS anew on every run, and with the names the
+order of ngspice's matrix changes. Which solution, or which fallback point, a poorly started
+solve reaches can depend on that order. In a clean clone of 975923d the line bench's fresh
+operating point at 3.3 V at slow_hot_low failed gmin and source stepping and then the transient
+fallback, so its rows had no value, while two other clean clones of the same GDS passed.
+
+What we ran on the GDS of 975923d, before NS and NCAS had labels, with one-off scripts that are
+not committed:
+
+- 123 runs of `signoff extract`, one after another (two at once write over each other), gave
+  54 distinct netlists: one naming came 10 times, one 8 times and 29 once. A fixed
+  `PYTHONHASHSEED` did not fix the names. So the robustness run below draws an extraction again
+  when it repeats an earlier one.
+- The decks of the tc, tc_wide, line, psrr and noise benches, taken from the run folders of one
+  sign-off, replayed at all 8 corners on 9 distinct extractions: 360 runs, none with the
+  transient fallback, an ngspice error or a guard refusal, every figure equal to four digits,
+  and line regulation within 4e-6 mV/V.
+- A bare operating point with signoff's headers and options at every condition where a bench
+  takes a fresh solve (each corner as given, -40 C, 27 C and 175 C at its supply, 2.7 V and
+  3.3 V at its temperature) on 33 distinct extractions: all 1188 converged in dynamic gmin
+  stepping, none needed the fallback. With `option noopiter=0` in the control block (which
+  turns `noopiter` off), the plain Newton solve converged in none of the 1188 (rppd vmax
+  warnings, and VBIC's "temperature limiting function received NaN"); every one went on to
+  gmin stepping and reached the same VREF.
+- The Monte Carlo sample of DR32 (MOS mismatch alone, seed 6073, tt) on 10 distinct
+  extractions: 1042.87 mV on every one, with and without `noopiter`, against 1086.7 mV from the
+  fallback in the failing case.
+
+The line failure at slow_hot_low was therefore not met again, nor in the robustness run below,
+and no bench was changed for it.
+A plain Newton first solve with nodesets, the mend that the issue proposes, was not built: Newton
+without nodesets converged nowhere in 1188 points, so it would hand every point on to gmin
+stepping, which resets the nodes that a nodeset sets, and there is no failing case left to
+measure a nodeset against. NS and NCAS are now labelled in the layout (as A, B, C, PG, PC and X
+were), so any later nodeset can name every node of the amplifier and the start-up. The Monte
+Carlo bench now refuses a sample whose log shows the fallback (above), so a sample like that of
+DR32 fails the mc_sigma row instead of doubling it.
+
+### Robustness run
+
+`make naming` (`bin/cabin naming`) runs, with `signoff sim`, every bench of
+`signoff/bandgap.toml` at every corner on six distinct fresh extractions of the built GDS, then
+120 fresh Monte Carlo seeds at tt with every mismatch section on (20 seeds on each of six more
+extractions, seeds 1 to 6 of `--seed`), then each planted fault's copy, built as its [[fault]]
+entry says, on the bench of the row that catches it at every corner, again on six extractions of
+the copy. A figure whose values spread by more than 1e-4 of the largest (line regulation: 1e-4
+mV/V), a row without a value where it had one in another draw, or in every draw where the
+pending list does not hold it open, a guard refusal (the guards are run again on every guarded
+run folder) and any log with "Transient op started" fail the run.
+
+The run of dc6dd22 (`make naming` on a clean working tree, 6746 s; its first hour shared the 8
+cores with three clean-clone CI runs, the rest had 6) passed:
+
+| Case | Benches, each at every corner | Extractions | Figures | Widest spread over the extractions | Guard | Runs with the fallback |
+|---|---|---|---|---|---|---|
+| block | tc, tc_wide, line, psrr, noise, startup, mc (its 40 fixed seeds), loop | 6 (7 draws; one repeated an earlier naming) | 169 | startup_time at slow_cold, 25.3030 to 25.3033 us (0.12 of four digits); line_regulation at most 3.7e-6 mV/V apart (tt) | passed on 384 runs (tc, tc_wide, line and 40 mc samples, on each extraction) | 0 |
+| 120 fresh Monte Carlo seeds at tt, every mismatch section on | mc, 20 seeds on each extraction (`--seed` 1 to 6) | 6 | 120 samples | VREF 1033.80 to 1050.56 mV | passed on 120 samples | 0 |
+| copy with emitter_ratio_one | tc (row tc_box) | 6 | 24 | none, every figure equal | passed on 48 runs | 0 |
+| copy with ptat_resistor_short | tc (row tc_box) | 6 (9 draws) | 24 | none, every figure equal | passed on 48 runs | 0 |
+| copy with startup_removed | startup (row startup_time) | 6 | 16 | none, every figure equal | the startup bench has no guard of `bin/cabin guard`; its decks run without the fallback | 0 |
+
+Figures of that run, each the same to the digits shown on all six extractions: tc_box 8.123 ppm/C
+(tt) to 34.10 ppm/C (slow_devices_fast_passives); line_regulation 0.0002 mV/V (fast_cold) to
+0.0031 mV/V (slow_hot_low), where the issue's failing clone had no value; mc_sigma 3.519 mV on
+the sign-off's 40 seeds; startup_time 21.42 us (slow_hot_low) to 38.49 us (fast_hot_low);
+psrr_1k 79.79 dB (slow_hot_low) to 84.98 dB (fast_cold); loop_gain 74.99 dB to 98.71 dB and phase_margin
+74.96 to 77.79 degrees. The planted faults read tc_box 456.95 to 541.76 ppm/C (emitter ratio 1)
+and 312.75 to 368.35 ppm/C (R1 short), and startup_time 200 us, the whole ramp (start-up
+removed), at every corner, so each is caught by its row on every extraction. no_zero_state has
+no value on any extraction; it is open in `signoff/pending` (issue 24 rebuilds it).
+
+Four clean clones of dc6dd22, three sharing the 8 cores with each other and with the run above,
+one held to 2 cores, ended SIGNOFF OPEN with the same open rows, and their 170 figures of the
+spec step were equal to four digits (widest: startup_time at slow_cold, 25.3030 to 25.3032 us).
+They built the same GDS and extracted three distinct namings of it.
+
 ## Run time
 
 | Run | `make test` | sign-off spec | sign-off faults |
@@ -258,7 +336,14 @@ marked `tool:`).
 | clean clone of 025eef8 on this machine, ended SIGNOFF FAIL | 2647 s | 1748 s | 396 s |
 | clean clone of 1485b5d on this machine, SIGNOFF OPEN | 1342 s | 221 s | 409 s |
 | clean clone of d00a52c on this machine, SIGNOFF OPEN | 3914 s | 1857 s | 572 s |
+| three clean clones of dc6dd22 at once, beside the robustness run, sharing 8 cores, SIGNOFF OPEN | 3670 s to 3719 s | 1491 s to 1525 s | 920 s to 954 s |
+| clean clone of dc6dd22 held to 2 cores (`taskset`), the other 6 busy with the robustness run, SIGNOFF OPEN | 3610 s | 1043 s | 1212 s |
 
 Most of the time before went into the startup bench's fallback at fast_hot and fast_hot_low.
 A clean clone of ae21f10, which had the tolerances but neither `noopiter` nor the sweeps back,
 ran the spec step in 286 s.
+
+The clone held to 2 cores took 3610 s for `make test`, 3611 s for the whole `.ci/run`, at the
+60 minutes that CI may take on a machine of 2 cores, although its neighbours may have slowed it
+through the shared memory. The spec and faults steps took 2255 s of it, so a bench that the
+start-up repair adds has to come with time taken elsewhere.
