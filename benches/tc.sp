@@ -3,6 +3,12 @@ Xdut vdd 0 vref bandgap
 Vdd vdd 0 {vdd}
 Cload vref 0 2p
 
+* up to 500 Newton iterations at each point of the sweep before ngspice turns to gmin stepping
+* (default 50). On one extraction of dc6dd22 the point at -38 C at slow_hot_low hit a singular
+* matrix within 50, gmin and source stepping failed, and the transient fallback sent the sweep
+* onto a false path that the guard refused; with 500 the same deck converged on the true curve
+.option itl2=500
+
 .control
 set num_threads=1
 dc temp -40 125 1

@@ -370,9 +370,11 @@ Findings of the net-naming repair
        slow_hot_low was not met again: not on 9 extractions of that GDS replayed through the
        tc, tc_wide, line, psrr and noise decks at every corner, nor on the 6 extractions of
        the robustness run of dc6dd22, which passed (``doc/dc_paths.md``, "Net names of the
-       extraction"). No bench was changed, since no failing case was left to mend it
-       against.
-     - ``make naming`` (``tests/naming.test`` on the comparison, the guard re-run, the
+       extraction"). A later clean clone met another naming on which the tc sweep at
+       slow_hot_low hit a singular matrix at -38 C and took the fallback; the tc bench now
+       gives Newton 500 iterations a sweep point (``itl2=500``), which solved that deck on the
+       true curve, and the line and tc_wide benches are unchanged.
+     - ``bench-tc-newton``; ``make naming`` (``tests/naming.test`` on the comparison, the guard re-run, the
        fallback search and a missing or garbled netlist); ``layout-labels`` in
        ``tests/layout.test`` (every probed net, NS and NCAS among them, labelled).
    * - DR32

@@ -69,6 +69,10 @@ test bench-tc-op {the tc bench's operating point is taken at 27 C whatever the c
     string trim [cabin::slurp [file join [cabin::ngspice::folder bench_tc_hot] vref_op.txt]]
 } -result {vref_op_27c = 1.0000000000e+00}
 
+test bench-tc-newton {the tc bench gives Newton 500 iterations at each point of its sweep} -body {
+    regexp -all -inline -line {^\.option .*$} [cabin::slurp benches/tc.sp]
+} -result {{.option itl2=500}}
+
 foreach {name up down result} {
     tc_wide vref_t_wide.txt vref_t_wide_cold.txt {231 175.0 -55.0 27.0 -55.0}
     tc_wide vref_t_wide.txt vref_t_wide_hot.txt {231 175.0 -55.0 27.0 175.0}

@@ -328,6 +328,34 @@ one held to 2 cores, ended SIGNOFF OPEN with the same open rows, and their 170 f
 spec step were equal to four digits (widest: startup_time at slow_cold, 25.3030 to 25.3032 us).
 They built the same GDS and extracted three distinct namings of it.
 
+### A naming that failed after the run, and the tc bench's mend
+
+A fifth clean clone, of c990656 (dc6dd22 with documents only), held to 2 cores, ended SIGNOFF
+FAIL. At slow_hot_low the tc sweep's point at -38 C met a singular matrix (at the internal base
+node of one npn13G2), dynamic gmin, true gmin and source stepping failed, and the transient
+fallback put VREF at 965.93 mV, 77.6 mV below the point before; the sweep then rang back onto
+the true curve by about -20 C. The guard refused the run (77.63 mV/K against 2.5 mV/K), so
+tc_box, supply_current and vce_tc had no value there, and signoff then counted the two tc faults
+as catching nothing. The deck of that run folder, run again here with the kit's `.spiceinit`,
+failed the same way, so this naming decides it. The tc bench had run on nine other namings of
+the same GDS before (six in the robustness run, three in the four clones) without meeting it.
+
+Two mends were tried on that deck, each alone: the sweep from 125 C down to -40 C, as tc_wide
+sweeps, and up to 500 Newton iterations at each point of the sweep (`itl2=500`, against
+ngspice's 50) with the sweep as before. Both gave 10.861 ppm/C with no fallback and a passing
+guard, the figure of every other extraction. Both were then run from the tc run folders of the
+six extractions of the robustness run and of the five clean clones, ten distinct namings, at
+all 8 corners: 88 runs of each, none with the fallback, an ngspice error or a guard refusal,
+and tc_box equal to four digits at every corner over both mends and all namings (widest:
+16.8770 to 16.8771 ppm/C at slow_cold). Those runs were made with a one-off script that is not
+committed. The tc bench
+now carries `.option itl2=500` (`bench-tc-newton`): it leaves the sweep's direction, and with it
+the tables that `scripts/box_tc.py`, the proof and the report read, as they were. Under the same
+load the downward sweep took about 20 s a run against about 55 s for either upward deck, so it
+is the mend to take if the run time has to come down. The line and tc_wide benches, which no
+naming has failed since their guards and options came in, were not changed. The robustness run
+has not been run again with the mended bench; the replay above is its tc part only.
+
 ## Run time
 
 | Run | `make test` | sign-off spec | sign-off faults |
@@ -338,6 +366,7 @@ They built the same GDS and extracted three distinct namings of it.
 | clean clone of d00a52c on this machine, SIGNOFF OPEN | 3914 s | 1857 s | 572 s |
 | three clean clones of dc6dd22 at once, beside the robustness run, sharing 8 cores, SIGNOFF OPEN | 3670 s to 3719 s | 1491 s to 1525 s | 920 s to 954 s |
 | clean clone of dc6dd22 held to 2 cores (`taskset`), the other 6 busy with the robustness run, SIGNOFF OPEN | 3610 s | 1043 s | 1212 s |
+| clean clone of c990656 held to 2 cores, the machine otherwise idle, SIGNOFF FAIL (tc at slow_hot_low, above) | 3035 s, stopped at the sign-off | 1043 s | 1278 s |
 
 Most of the time before went into the startup bench's fallback at fast_hot and fast_hot_low.
 A clean clone of ae21f10, which had the tolerances but neither `noopiter` nor the sweeps back,
