@@ -223,6 +223,16 @@ test naming-netlists-digest {equal netlists give equal digests, renamed pieces a
     list [expr {[lindex $digests 0] eq [lindex $digests 1]}] [expr {[lindex $digests 0] eq [lindex $digests 2]}]
 } -result {1 0}
 
+test naming-draw-relative-out {a relative output folder lies where the run was started, not in the copy} -body {
+    set copy [makeDirectory naming_copy_root]
+    set out [file join build tests naming_relative_out]
+    set message [lindex [failure {cabin::naming::draw $copy nokit.toml tc $out {}}] 1]
+    list [string equal $message "[file normalize $out]: signoff wrote no table of values (see [file normalize $out].log)"] \
+        [file isfile [file normalize $out].log] [file exists [file join $copy $out.log]]
+} -cleanup {
+    file delete -force [file normalize build/tests/naming_relative_out.log]
+} -result {1 1 0}
+
 # Options, refused before any run
 
 foreach {name option reason} {

@@ -243,6 +243,8 @@ proc cabin::naming::netlists {out} {
 # One draw: signoff simulates BENCHES on a fresh extraction in OUT. A non-zero exit of signoff
 # is a failed row, which the comparison judges, so only a missing table stops here.
 proc cabin::naming::draw {root config benches out extra} {
+    # signoff runs in ROOT, a fault's copy among them, so a relative OUT is taken from here
+    set out [file normalize $out]
     file delete -force $out
     file mkdir [file dirname $out]
     set log $out.log
