@@ -4,9 +4,11 @@ Vdd vdd 0 {vdd}
 Cload vref 0 2p
 
 * up to 500 Newton iterations at each point of the sweep before ngspice turns to gmin stepping
-* (default 50). On one extraction of dc6dd22 the point at -38 C at slow_hot_low hit a singular
-* matrix within 50, gmin and source stepping failed, and the transient fallback sent the sweep
-* onto a false path that the guard refused; with 500 the same deck converged on the true curve
+* (default 50). On one extraction of the GDS of dc6dd22 (a clean clone of c990656) the point at
+* -38 C at slow_hot_low hit a singular matrix within 50, gmin and source stepping failed, and the
+* transient fallback sent the sweep onto a false path that the guard refused; with 500 the same
+* deck converged on the true curve (doc/dc_paths.md). Only this deck sets it: in the startup
+* bench's path from 0 V, itl2=1000 left the path at tt unfinished after 17 minutes
 .option itl2=500
 
 .control

@@ -17,6 +17,11 @@ test holds equal:
 
     reltol=1e-4 abstol=1e-15 vntol=1e-9 noopiter rshunt=1e15
 
+The tc deck (`benches/tc.sp`) adds one of its own, `itl2=500`, which the proof and the report
+take with it since they run the same deck. It is not in the shared set, because in the startup
+bench's path from 0 V `itl2=1000` left the path at tt unfinished after 17 minutes (below); why
+the tc bench needs it is in "A naming that failed after the run".
+
 With the tolerances the failing fast_cold sweep converged by gmin stepping and stayed on the
 true curve. `noopiter` makes ngspice begin every operating point with gmin stepping instead of a
 plain Newton solve. It matters at the first point of the startup bench's sweep of VDD from 0 V.
