@@ -158,8 +158,11 @@ Cases of the second review
        trips highest and lets go at the smallest leg current.
      - high
      - Kept as our own corner ``fast_cold`` (ff, bcs, 2.7 V, -40 C) in
-       ``signoff/bandgap.toml``, so every bench runs there. The crossing study, which must run
-       the startup, line and psrr benches at every remaining combination, is not built yet.
+       ``signoff/bandgap.toml``, so every bench runs there. With ss devices, hbt bcs and res
+       and cap wcs at 125 C the start-up does not let go at the top of the supply range, so
+       line regulation, PSRR at 3.6 V and the box TC at 3.6 V fail there (see
+       ``signoff/pending``). The startup, line and psrr benches are not run yet at the other
+       remaining combinations.
      - startup bench at fast_cold (startup_time, no_zero_state).
    * - R2-2
      - Neither bypass device cancels the hot-end rise within the plan's VBE/p bound: the HBT

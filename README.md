@@ -8,7 +8,7 @@ bypass compensation, and `cabin`, the Tcl tool that turns the specification in
 |---|---|---|
 | VDD | supply | 2.7 V to 3.6 V, 3.3 V nominal |
 | VSS | ground | substrate and ground |
-| VREF | output | about 1.04 V, for high-impedance loads (benches load it with 2 pF) |
+| VREF | output | about 1.04 V, for loads that draw no DC current, such as a MOS gate, because the output resistance is about R2 (benches load it with 2 pF) |
 
 The core mirrors one PMOS gate line (PG) into three legs. Leg A feeds K unit currents into Q1
 (M1 diode-connected npn13G2), leg B feeds one unit through the PTAT resistor R1 into Q2
@@ -27,7 +27,9 @@ above them and a cascoded PMOS mirror (LA, LB, LAC, LBC) from VDD closing the lo
 whose node falls more when PG rises goes to the load's diode side (FA), which the sizing derives
 from the core (B, because R1 sits above Q2). The bias diodes PD (on PC) and NK (on NCAS, the
 folding cascodes' gate) take their current from the unit P6 and from NC, a copy of the sinks'
-diode N5. A start-up circuit pulls PG and PC down while node A is low.
+diode N5. A start-up circuit pulls PG and PC down while node A is low, and does not let go at
+125 C with ss devices, hbt bcs and res and cap wcs at the top of the supply range (see
+`signoff/pending`).
 
 | Design key | Devices | Connection |
 |---|---|---|
