@@ -162,7 +162,7 @@ Cases of the second review
        and cap wcs at 125 C the start-up does not let go at the top of the supply range, so
        line regulation, PSRR at 3.6 V and the box TC at 3.6 V fail there (see
        ``signoff/pending``). The startup, line and psrr benches are not run yet at the other
-       remaining combinations.
+       crossings.
      - startup bench at fast_cold (startup_time, no_zero_state).
    * - R2-2
      - Neither bypass device cancels the hot-end rise within the plan's VBE/p bound: the HBT
